@@ -1,0 +1,30 @@
+# skbias
+
+skbias is a small body-biased standard-cell library for IHP SG13G2, and the KLayout decks that check such a library. Every NMOS sits in an isolated p-well over nBuLay, so the NMOS bodies form one bias net (VPW) and the PMOS bodies another (VNW), which a body-bias generator can move away from the rails. The cells share one site, `skbias_site`, 0.48 um wide and 5.04 um tall, with the bias lines on Metal1 two tracks in from each rail.
+
+Each cell is built from two sources in `cells/NAME/`: an Hdl21 schematic (`schematic.py`) and a text stick diagram (`NAME.stick`). The stick compiler in `skbias/stick/` turns the stick diagram into a layout, taking every coordinate from the kit's rule values and from `template/skbias.toml`. The LEF, SPICE and Verilog views under `lef/`, `spice/` and `verilog/` are generated and committed.
+
+| Cell | Function |
+| --- | --- |
+| skb_inv_1 | Y = !A |
+| skb_nand2_1 | Y = !(A & B) |
+| skb_biastap | ties the p-well band to VPW and the NWell to VNW |
+| skb_endcap | NWell wall that closes the isolated p-well band at a row end |
+| skb_fill_1 | rails, bias lines, wells and nBuLay only |
+
+The rest of the plan (the flip-flops, Liberty, the decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+    make          # builds the venvs, the layouts and every view, and the picture in build/doc
+    make test     # runs the tests and the sign-off run
+
+`make commit-views` copies rebuilt views over the committed ones after a deliberate change. The design notes are in `doc/`: the template numbers in `doc/template.md`, the stick format in `doc/stick.md`, the review of the plan in `doc/design_review.rst` and the CI budget in `doc/budget.md`.
+
+## Tools
+
+The project needs the tools of a chip-design machine on PATH: KLayout, Magic, Netgen, ngspice, Icarus Verilog, `make`, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs two venvs from PyPI: `.venv` (KLayout's Python module and pytest) and `.venv-hdl21` (Hdl21 and ihp-hdl21, pinned in `requirements-hdl21.txt`).
+
+The sign-off command `signoff` must be installed as well. `make test` runs `signoff run signoff/skbias.toml` whole, and only a last line of SIGNOFF PASS means the library is signed off. While items are open the last line is SIGNOFF OPEN, and `signoff/pending` says what is open and why.
