@@ -31,7 +31,8 @@ venv: .venv/.done .venv-hdl21/.done
 	touch $@
 
 # layouts
-$(BUILD)/gds/%.gds: cells/%/%.stick $(SKBIAS) .venv/.done
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(SKBIAS) .venv/.done
 	$(PYTHON) -m skbias.stick $< --out $(BUILD)/gds
 
 # netlists

@@ -55,7 +55,7 @@ def test_routing_pitch_matches_tech_lef(kit, name):
     assert kit.routing[name].pitch == lef_pitches(kit.tech_lef)[name]
 
 
-def test_metal1_runs_horizontally(kit):
+def test_routing_directions(kit):
     assert kit.routing["Metal1"].direction == "horizontal"
     assert kit.routing["Metal2"].direction == "vertical"
 

@@ -178,8 +178,17 @@ class Compiler:
         self.sites = max(stick.sites, math.ceil(needed / r.site), 1)
         self.width = self.sites * r.site
         self.x0 = r.down((self.width - span) // 2)
+        if stick.taps and stick.rows:
+            self.fail(stick.taps[0][1], "a tap goes in a cell of its own, with no transistor rows")
         for kind, row in stick.rows.items():
-            self.strips[kind] = r.strip(kind, nm(row.width))
+            width = nm(row.width)
+            if width % r.grid:
+                self.fail(row.line, f"width {row.width} is off the {r.grid} nm grid")
+            self.strips[kind] = r.strip(kind, width)
+        if "nmos" in self.strips and self.strips["nmos"][1] + r["nmosi.c"] > r.nwell_y:
+            self.fail(stick.rows["nmos"].line, "the nmos strip comes within nmosi.c of the NWell edge")
+        if "pmos" in self.strips and self.strips["pmos"][0] - r["NW.c"] < r.nwell_y:
+            self.fail(stick.rows["pmos"].line, "the pmos strip is not enclosed by NWell by NW.c")
         self.frame()
         for kind, row in stick.rows.items():
             self.diffusion(kind, row)
@@ -191,7 +200,7 @@ class Compiler:
         for name, line in stick.taps:
             self.tap(name, line)
         if stick.wall:
-            self.wall()
+            self.wall(stick.wall)
         return self.shapes
 
     def x(self, column, shift=0):
@@ -216,7 +225,9 @@ class Compiler:
         reach = r.nbulay_reach
         s.box("nBuLay.drawing", -(reach - r.activ_side), -(reach - r.activ_edge), width + reach - r.activ_side, height)
         if "pmos" in self.stick.rows:
-            s.box("pSD.drawing", 0, r.psd_y, width, height - r.psd_edge)
+            # pSD runs to the VDD edge and merges with the mirrored row's: kept 0.09 inside on both
+            # rows it would leave 0.18 um between them, under pSD.b
+            s.box("pSD.drawing", 0, r.psd_y, width, height)
         s.text("Substrate.text", "VPW", width // 2, r.nwell_y - r.pitch // 2)
         s.text("NWell.drawing", "VNW", width // 2, r.nwell_y + r.pitch // 2)
 
@@ -283,6 +294,7 @@ class Compiler:
     def gates(self):
         r, s, stick = self.rules, self.shapes, self.stick
         contacts = {}
+        lines = {}
         for contact in stick.contacts:
             if contact.column % 2 == 0 or contact.column >= stick.columns:
                 self.fail(contact.line, f"column {contact.column} is no gate column")
@@ -306,8 +318,9 @@ class Compiler:
             if len(gates) == 2 and gates["nmos"] == gates["pmos"]:
                 if not contacts.get(("nmos", column)):
                     self.fail(stick.rows["nmos"].line, f"gate {gates['nmos']} in column {column} has no contact")
-                s.box("GatPoly.drawing", x - half, self.strips["nmos"][0] - r["Gat.c"], x + half,
-                      self.strips["pmos"][1] + r["Gat.c"])
+                box = (x - half, self.strips["nmos"][0] - r["Gat.c"], x + half, self.strips["pmos"][1] + r["Gat.c"])
+                s.box("GatPoly.drawing", *box)
+                lines.setdefault(column, []).append(box)
                 continue
             reach = {}
             for kind, net in gates.items():
@@ -321,9 +334,22 @@ class Compiler:
                 else:
                     bottom, top = min(strip[0] - r["Gat.c"], *(pad[1] for pad in pads)), strip[1] + r["Gat.c"]
                 s.box("GatPoly.drawing", x - half, bottom, x + half, top)
+                lines.setdefault(column, []).append((x - half, bottom, x + half, top))
                 reach[kind] = (bottom, top)
             if len(reach) == 2 and reach["pmos"][0] - reach["nmos"][1] < r["Gat.b"]:
                 self.fail(stick.rows["pmos"].line, f"the two gates of column {column} come closer than Gat.b")
+        self.poly_spacing(lines)
+
+    def poly_spacing(self, lines):
+        """Pads against the pads and gates of other columns: shifted pads are the one place the grid alone can't keep Gat.b."""
+        r = self.rules
+        pads = [(contact, self.pad(contact)) for contact in self.stick.contacts]
+        for index, (contact, pad) in enumerate(pads):
+            others = [box for column, boxes in lines.items() if column != contact.column for box in boxes]
+            others += [box for other, box in pads[:index] if other.column != contact.column]
+            for box in others:
+                if max(box[0] - pad[2], pad[0] - box[2], box[1] - pad[3], pad[1] - box[3]) < r["Gat.b"]:
+                    self.fail(contact.line, f"the pad of {contact.net} comes within Gat.b of the poly of another column")
 
     def pad(self, contact):
         r = self.rules
@@ -397,19 +423,20 @@ class Compiler:
         for start in r.spread(left + r["Cnt.c"], left + width - r["Cnt.c"]):
             s.box("Cont.drawing", start, y - half, start + r["Cnt.a"], y + half)
         if net == "VPW":
+            # the tap's pSD spans the cell so that taps side by side merge it (pSD.b); a neighbour's
+            # N+ Activ stays the side keep-out away, which pSD.d asks
             margin = r["pSD.c1"]
-            while ((width + 2 * margin) * (height + 2 * margin) < r["pSD.k"] * 1000
-                   or height + 2 * margin < r["pSD.a"]):
+            while self.width * (height + 2 * margin) < r["pSD.k"] * 1000 or height + 2 * margin < r["pSD.a"]:
                 margin += r.grid
-            if left - margin < 0 or activ[1] - margin < r.psd_edge or activ[3] + margin > r.nwell_y:
+            if activ[1] - margin < r.psd_edge or activ[3] + margin > r.nwell_y:
                 self.fail(line, "the tap's pSD does not fit in the cell")
-            s.box("pSD.drawing", left - margin, activ[1] - margin, left + width + margin, activ[3] + margin)
+            s.box("pSD.drawing", 0, activ[1] - margin, self.width, activ[3] + margin)
 
-    def wall(self):
+    def wall(self, line):
         r = self.rules
         inset = r.up(max(-(-r["NW.b"] // 2), r["nmosi.c"] - r.activ_side))
         if self.width - 2 * inset < r["NW.a"]:
-            self.fail(0, "the cell is too narrow for an NWell wall")
+            self.fail(line, "the cell is too narrow for an NWell wall")
         self.shapes.box("NWell.drawing", inset, 0, self.width - inset, r.nwell_y)
 
 

@@ -57,7 +57,7 @@ class Stick:
     wires: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     taps: list = field(default_factory=list)
-    wall: bool = False
+    wall: int = 0            # line of the wall statement
 
     @property
     def columns(self):
@@ -145,7 +145,7 @@ def parse(path, text=None):
                                  else "write 'pin NET POINT [POINT]'")
             points = [_point(path, number, word) for word in args[1:]]
             for first, second in zip(points, points[1:]):
-                if first.column != second.column and first.track != second.track:
+                if (first.column, first.shift) != (second.column, second.shift) and first.track != second.track:
                     raise StickError(path, number, "each step of a wire keeps its column or its track")
             (stick.wires if keyword == "wire" else stick.pins).append(Wire(_net(path, number, args[0]), points, number))
         elif keyword == "tap":
@@ -155,7 +155,7 @@ def parse(path, text=None):
         elif keyword == "wall":
             if args:
                 raise StickError(path, number, "wall takes nothing")
-            stick.wall = True
+            stick.wall = number
         else:
             raise StickError(path, number, f"unknown statement '{keyword}'")
     if not stick.name:

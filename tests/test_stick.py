@@ -1,0 +1,287 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from skbias import kit as kits
+from skbias import template as templates
+from skbias.stick.compile import compile_stick, nm
+from skbias.stick.parse import StickError, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+INVERTER_STICK = ROOT / "cells/skb_inv_1/skb_inv_1.stick"
+
+# Error cases edit one line of these, so the line numbers below stay fixed
+INVERTER = """\
+cell skb_inv_1
+pmos 1.12 : VDD A Y
+nmos 0.74 : VSS A Y
+contact A 1 5 <<
+wire Y 2:n 2:p
+pin A 1<<:4 1<<:6
+pin Y 2:4 2:8
+"""
+
+NAND2 = """\
+cell skb_nand2_1
+pmos 1.12 : VDD B Y A VDD
+nmos 0.74 : VSS B ~ A Y
+contact B 1 5 <<
+contact A 3 4 <
+wire Y 4:n 4:7 2:7 2:p
+pin A 3<:4 3<:6
+pin B 1<<:4 1<<:6
+pin Y 2:7 4:7
+"""
+
+
+def edit(text, old, new):
+    lines = text.splitlines()
+    lines[lines.index(old)] = new
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load()
+
+
+@pytest.fixture(scope="module")
+def template(kit):
+    return templates.load(kit)
+
+
+def compiled(text, kit, template, path="case.stick"):
+    return compile_stick(parse(Path(path), text), kit, template)
+
+
+def region(shapes, layer):
+    result = db.Region()
+    for box in shapes.boxes.get(layer, []):
+        result.insert(db.Box(*box))
+    return result.merged()
+
+
+def limit(kit, name):
+    return nm(kit.rule(name))
+
+
+# Parser errors
+
+PARSE_ERRORS = {
+    "unknown statement": (INVERTER + "via A 1 5\n", 8, "unknown statement"),
+    "even token count": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A"), 3, "odd count"),
+    "bad point": (edit(INVERTER, "wire Y 2:n 2:p", "wire Y 2:n 2:q"), 5, "'2:q' is no point"),
+    "diagonal step": (edit(INVERTER, "wire Y 2:n 2:p", "wire Y 2:n 0:6"), 5, "keeps its column or its track"),
+    "second cell line": (INVERTER + "cell skb_inv_2\n", 8, "second cell line"),
+    "no cell line": (edit(INVERTER, "cell skb_inv_1", ""), 0, "no cell line"),
+    "width no number": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0,74 : VSS A Y"), 3, "is no number"),
+    "width zero": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0 : VSS A Y"), 3, "above 0"),
+    "unequal rows": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A Y A VSS"), 3, "same column count"),
+    "bad contact shift": (edit(INVERTER, "contact A 1 5 <<", "contact A 1 5 <>"), 4, "shift '<>'"),
+}
+
+
+@pytest.mark.parametrize("text, line, words", PARSE_ERRORS.values(), ids=PARSE_ERRORS.keys())
+def test_parse_error(text, line, words):
+    path = Path("cells/case/case.stick")
+    with pytest.raises(StickError) as caught:
+        parse(path, text)
+    error = caught.value
+    assert (error.path, error.line) == (path, line)
+    assert words in error.text
+    assert str(error).startswith(f"{path}:{line}: ")
+
+
+# Compiler errors
+
+COMPILE_ERRORS = {
+    "gate without contact": (edit(INVERTER, "contact A 1 5 <<", ""), 3, "has no contact"),
+    "strip ends uncontacted": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A ~"), 3,
+                               "cannot end on an uncontacted column"),
+    "gate contact near strip": (edit(INVERTER, "contact A 1 5 <<", "contact A 1 3 <<"), 4, "within Cnt.e"),
+    "pad moved next to gate": (edit(NAND2, "contact A 3 4 <", "contact A 3 4 <<"), 5, "meets the gate of column 1"),
+    "no diffusion after gate": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A ."), 3,
+                                "no diffusion after it"),
+    "no diffusion before gate": (edit(INVERTER, "pmos 1.12 : VDD A Y", "pmos 1.12 : . A Y"), 2,
+                                 "no diffusion before it"),
+}
+
+
+@pytest.mark.parametrize("text", [INVERTER, NAND2], ids=["inverter", "nand2"])
+def test_unedited_cases_compile(kit, template, text):
+    compiled(text, kit, template)
+
+
+@pytest.mark.parametrize("text, line, words", COMPILE_ERRORS.values(), ids=COMPILE_ERRORS.keys())
+def test_compile_error(kit, template, text, line, words):
+    path = Path("cells/case/case.stick")
+    with pytest.raises(StickError) as caught:
+        compiled(text, kit, template, path)
+    error = caught.value
+    assert (error.path, error.line) == (path, line)
+    assert words in error.text
+
+
+# Layout limits held by the compiler
+
+def test_step_changing_shift_and_track(kit, template):
+    text = edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A 1<<:4 1:6")
+    with pytest.raises(StickError):
+        compiled(text, kit, template)
+
+
+def test_width_off_grid(kit, template):
+    text = edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.743 : VSS A Y")
+    try:
+        shapes, _ = compiled(text, kit, template)
+    except StickError:
+        return
+    grid = nm(kit.grid)
+    assert all(value % grid == 0 for boxes in shapes.boxes.values() for box in boxes for value in box)
+
+
+def test_shifted_pads_keep_gat_b(kit, template):
+    text = edit(NAND2, "contact B 1 5 <<", "contact B 1 5 >")
+    text = edit(text, "pin B 1<<:4 1<<:6", "pin B 1>:5")
+    try:
+        shapes, _ = compiled(text, kit, template)
+    except StickError:
+        return
+    assert region(shapes, "GatPoly.drawing").space_check(limit(kit, "Gat.b")).is_empty()
+
+
+def test_wide_nmos_strip_keeps_nmosi_c(kit, template):
+    text = edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 1.50 : VSS A Y")
+    text = edit(text, "contact A 1 5 <<", "contact A 1 6 <<")
+    try:
+        shapes, _ = compiled(text, kit, template)
+    except StickError:
+        return
+    nwell = region(shapes, "NWell.drawing")
+    activ = region(shapes, "Activ.drawing").outside(nwell)
+    assert nwell.separation_check(activ, limit(kit, "nmosi.c")).is_empty()
+
+
+# Inverter against the kit rules
+
+@pytest.fixture(scope="module")
+def inverter(kit, template):
+    stick = parse(INVERTER_STICK)
+    shapes, compiler = compile_stick(stick, kit, template)
+    layers = {name: region(shapes, f"{name}.drawing") for name in ("Activ", "GatPoly", "Cont", "NWell", "nBuLay")}
+    layers["boundary"] = region(shapes, "prBoundary.boundary")
+    return stick, shapes, layers
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_gate_size(kit, inverter, kind):
+    stick, _, layers = inverter
+    gates = layers["GatPoly"] & layers["Activ"]
+    gates = gates.inside(layers["NWell"]) if kind == "pmos" else gates.outside(layers["NWell"])
+    assert gates.count() == 1
+    gate = next(gates.each())
+    assert gate.is_box()
+    assert gate.bbox().width() == limit(kit, "Gat.a")
+    assert gate.bbox().height() == nm(stick.rows[kind].width)
+
+
+def test_contacts_square(kit, inverter):
+    _, _, layers = inverter
+    size = limit(kit, "Cnt.a")
+    contacts = list(layers["Cont"].each())
+    assert contacts
+    for contact in contacts:
+        assert contact.is_box()
+        assert (contact.bbox().width(), contact.bbox().height()) == (size, size)
+
+
+def test_activ_encloses_diffusion_contacts(kit, inverter):
+    _, _, layers = inverter
+    contacts = layers["Cont"].interacting(layers["Activ"])
+    assert contacts.count() >= 4
+    assert (contacts - layers["Activ"]).is_empty()
+    assert layers["Activ"].enclosing_check(contacts, limit(kit, "Cnt.c")).is_empty()
+
+
+def test_poly_clears_diffusion_contacts(kit, inverter):
+    _, _, layers = inverter
+    contacts = layers["Cont"].interacting(layers["Activ"])
+    assert (contacts & layers["GatPoly"]).is_empty()
+    assert layers["GatPoly"].separation_check(contacts, limit(kit, "Cnt.f")).is_empty()
+
+
+def test_poly_endcap(kit, inverter):
+    _, _, layers = inverter
+    endcap = limit(kit, "Gat.c")
+    gates = layers["GatPoly"] & layers["Activ"]
+    assert gates.count() == 2
+    for gate in gates.each():
+        reach = db.Region(gate.bbox().enlarged(0, endcap))
+        assert (reach - layers["GatPoly"]).is_empty()
+
+
+def test_nbulay_encloses_nmos_activ(kit, inverter):
+    _, _, layers = inverter
+    nmos = layers["Activ"].outside(layers["NWell"])
+    assert not nmos.is_empty()
+    assert (nmos - layers["nBuLay"]).is_empty()
+    assert layers["nBuLay"].enclosing_check(nmos, limit(kit, "nmosi.b")).is_empty()
+
+
+def test_nwell_clears_pwell_activ(kit, inverter):
+    _, _, layers = inverter
+    activ, nwell = layers["Activ"], layers["NWell"]
+    inside, outside = activ.inside(nwell), activ.outside(nwell)
+    assert inside.count() + outside.count() == activ.count()
+    assert nwell.separation_check(outside, limit(kit, "nmosi.c")).is_empty()
+
+
+def test_cell_outline(kit, template, inverter):
+    _, _, layers = inverter
+    outline = layers["boundary"].bbox()
+    site = nm(template["site.width"])
+    assert (outline.left, outline.bottom) == (0, 0)
+    assert outline.width() > 0 and outline.width() % site == 0
+    assert outline.height() == nm(template["site.tracks"] * kit.routing["Metal1"].pitch)
+
+
+def test_shapes_on_grid(kit, inverter):
+    _, shapes, _ = inverter
+    grid = nm(kit.grid)
+    for layer, boxes in shapes.boxes.items():
+        for box in boxes:
+            assert all(value % grid == 0 for value in box), f"{layer} {box}"
+
+
+# Command line
+
+def run_command(*args):
+    return subprocess.run([sys.executable, "-m", "skbias.stick", *map(str, args)], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ("nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A", 3),
+    ("contact A 1 5 <<", "contact A 1 3 <<", 4),
+], ids=["parse", "compile"])
+def test_command_reports_line(tmp_path, old, new, line):
+    path = tmp_path / "skb_inv_1.stick"
+    path.write_text(edit(INVERTER, old, new))
+    result = run_command(path, "--out", tmp_path / "gds")
+    assert result.returncode != 0
+    assert f"{path}:{line}:" in result.stderr
+    assert not (tmp_path / "gds" / "skb_inv_1.gds").exists()
+
+
+def test_command_writes_gds(kit, tmp_path):
+    result = run_command(INVERTER_STICK, "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "skb_inv_1.gds"))
+    assert layout.top_cell().name == "skb_inv_1"
+    activ = layout.find_layer(*kit.layer("Activ.drawing"))
+    assert activ is not None
+    assert not layout.top_cell().shapes(activ).is_empty()

@@ -1,0 +1,153 @@
+# Stick diagrams
+
+We draw every skbias cell as a short text file, `cells/NAME/NAME.stick`, and compile it to GDS with `python -m skbias.stick`. The file says which transistors sit side by side, which nets their diffusions and gates carry, where the gate contacts go and how Metal1 joins them. It holds no coordinates. The compiler takes every dimension from the kit's rule table (through `skbias.kit`) and from the library template `template/skbias.toml`, so a cell stays correct when a rule or a template number changes.
+
+A cell is a whole number of 0.48 µm sites wide and 12 Metal1 tracks (5.04 µm) tall. VSS runs on track 0 and VDD on track 12. The body bias lines run inside the cell, VPW on track 2 and VNW on track 10, and the signal tracks 3 to 9 lie between them. The NMOS devices sit in an isolated p-well band over nBuLay, biased through VPW, and the PMOS devices sit in NWell, biased through VNW.
+
+## A first example
+
+Here is the inverter, `cells/skb_inv_1/skb_inv_1.stick`.
+
+```
+# Y = !A
+cell skb_inv_1
+
+pmos 1.12 : VDD A Y
+nmos 0.74 : VSS A Y
+
+contact A 1 5 <<
+wire Y 2:n 2:p
+pin A 1<<:4 1<<:6
+pin Y 2:4 2:8
+```
+
+The two rows are read column by column. Column 0 is a diffusion column holding the sources (VDD above, VSS below), column 1 is the gate A shared by both devices, and column 2 holds the drains on net Y. The PMOS is 1.12 µm wide and the NMOS 0.74 µm. The gate gets one contact on track 5, moved two steps left so that it sits over column 0. The Y wire runs from the middle of the NMOS drain contacts (`2:n`) up to the PMOS drain contacts (`2:p`). Both pins are vertical Metal1 stripes on the signal tracks.
+
+## Statements
+
+One statement is written per line. Blank lines are ignored, and `#` starts a comment that runs to the end of the line. Net and cell names start with a letter or an underscore and go on with letters, digits and underscores.
+
+| Statement | Form | Meaning |
+|---|---|---|
+| cell | `cell NAME` | The cell name. It is required, may appear only once, and the command line wants it to match the file name. |
+| sites | `sites N` | The least cell width in sites. The compiler widens the cell when the columns need more. |
+| nmos, pmos | `nmos WIDTH : TOKENS` | One row of columns. WIDTH in µm applies to every strip of the row. Each kind may appear once. |
+| contact | `contact NET COLUMN TRACK [SHIFT]` | A gate contact on a gate column and a signal track. |
+| wire | `wire NET POINT POINT ...` | A Metal1 path of `signal.wire_width` (0.16 µm) through two or more points. |
+| pin | `pin NET POINT [POINT]` | A Metal1 pin of `signal.pin_width` (0.21 µm) on one point or between two, with its label. |
+| tap | `tap VPW` or `tap VNW` | A tap under a bias line. |
+| wall | `wall` | An NWell wall across the p-well band. |
+
+The net names of `wire` and `pin` are not checked against what they touch. The name of a pin becomes its label, and the name of a wire serves only the reader.
+
+## Rows and columns
+
+A row alternates diffusion columns and gate columns, starting and ending with a diffusion column, so it always has an odd number of tokens. When both rows are present they must have the same count, so the shorter one is padded with `.`.
+
+| Token | Column | Meaning |
+|---|---|---|
+| `NET` | diffusion | Contacted diffusion on NET. |
+| `~` | diffusion | Diffusion with no contact, shared by two gates in series. |
+| `.` | diffusion | No diffusion. |
+| `NET` | gate | A gate on NET, with diffusion on both sides. |
+| `\|` | gate | No gate. The strip ends on the left and a new one starts on the right. |
+| `.` | gate | No gate, which ends a strip just as `\|` does. |
+
+A strip is a run of diffusion columns joined by gates. It must start and end on a contacted column, never on `~`, and a gate must have diffusion on both sides.
+
+Two nets get special treatment. VSS in the nmos row and VDD in the pmos row are rail connections, and their column gets no contacts inside the strip. Instead the Activ runs on as a tongue past the bias line to a single contact next to the rail, and a Metal1 stub joins that contact to the rail. The tongue is as wide as a contact column, except that on a side with a gate it is held back to Gat.d from the gate poly. The bias line thus crosses the source without touching it. The NMOS rail contact sits `edge.activ` above the bottom edge, and the PMOS one pSD.c inside the pSD edge.
+
+Every other net gets as many contacts as fit into its column (Cnt.a at Cnt.b spacing, Cnt.c inside the strip), centred, and one Metal1 bar over them that reaches M1.c1 past the end contacts. On the rail side the contacts keep M1.b + M1.c1 away from the bias line, so that the bar clears the line by M1.b. A column where no contact fits is an error.
+
+## Gates and gate contacts
+
+Each gate is a GatPoly line Gat.a wide on its column, reaching Gat.c past its strip. When the two rows carry the same net in a gate column, one poly line runs from below the NMOS strip to above the PMOS strip, and one contact serves both devices. When the nets differ, each row gets its own poly line, which runs from its strip to its contacts, and the two lines must stay Gat.b apart. A gate column may also hold a gate in one row only.
+
+Every gate needs at least one `contact`. COLUMN must be a gate column of the cell, TRACK a signal track, and NET a gate of that column in at least one row. The contact is a Cnt.a square on the track, inside a GatPoly pad that encloses it by Cnt.d, and covered by a Metal1 patch that reaches M1.c1 above and below it. A contact must keep Cnt.e from both strips, which in practice puts it on a track between them.
+
+The shift moves the contact sideways.
+
+| Shift | Moves by | Check |
+|---|---|---|
+| none | 0 | |
+| `<`, `>` | the contact shift, 0.115 µm | none needed, the shift is sized for Gat.b |
+| `<<`, `>>` | half a column pitch, 0.255 µm, onto the diffusion column | the gate column beyond must be empty (`.` or `\|`) in both rows |
+
+The contact shift is the largest step, rounded down to the grid, that keeps the pad Gat.b away from the poly of the next gate column. A shifted pad is joined to its gate by a poly strap as tall as the pad, so that no notch is left under Gat.b.
+
+## Points, wires and pins
+
+A point is written `COLUMN[SHIFT]:TRACK`, as in `2:7`, `3<:4` or `1<<:6`. The shift moves the point by the same steps as a contact shift, so `1<<:4` lies on column 0. TRACK is a signal track number, or `n` or `p` for the middle of the contact bar of that column in the nmos or pmos row. A column without a contact bar there (a rail column, a `~` column or a gate column) has no `n` or `p` point.
+
+Each step of a wire or pin keeps either its column or its track. The compiler draws every step as a rectangle from point to point, widened on all sides by half the wire width, so the corners of a path are closed. A pin is drawn on both Metal1.drawing and Metal1.pin, and its label goes on Metal1.text at the middle of its first step. A pin with one point is a square.
+
+The compiler does not check Metal1 spacing between wires, pins, contact bars and gate contacts, so we rely on the sign-off DRC for that. Note that two neighbouring columns are only 0.255 µm apart, too close for two parallel Metal1 wires.
+
+## The second example
+
+The nand2, `cells/skb_nand2_1/skb_nand2_1.stick`, shows series devices and split gate contacts.
+
+```
+# Y = !(A & B)
+cell skb_nand2_1
+
+pmos 1.12 : VDD B Y A VDD
+nmos 0.74 : VSS B ~ A Y
+
+contact B 1 5 <<
+contact A 3 4 <
+wire Y 4:n 4:7 2:7 2:p
+pin A 3<:4 3<:6
+pin B 1<<:4 1<<:6
+pin Y 2:7 4:7
+```
+
+The two PMOS devices are in parallel. They share the drain Y in column 2, and each has a VDD source on the outside. The NMOS devices are in series, joined by the uncontacted column 2. The B contact moves onto column 0, as in the inverter. The A contact moves only one step left, since a move onto column 2 would bring its pad within Gat.b of gate B. The shift also keeps pin A clear of the Y wire on column 4. The Y wire climbs from the NMOS drain to track 7, crosses to column 2 and rises into the PMOS drain bar.
+
+## Placement
+
+Columns are placed at a fixed half pitch, Gat.a/2 + Cnt.f + Cnt.a/2 rounded up to the grid, which is 0.255 µm. It puts each diffusion contact Cnt.f from the neighbouring gate, so a contacted gate pitch is 0.51 µm. The cell is made wide enough for the columns plus, on each side, a contact column half width (Cnt.a/2 + Cnt.c) and the `edge.activ_side` keep-out. It is rounded up to whole sites, and never narrower than `sites`. The columns are then centred in the cell. The inverter comes out 3 sites wide and the nand2 4.
+
+Tracks map to y at the Metal1 pitch of the tech LEF, 0.42 µm. Each strip is placed as near its rail as two limits allow.
+
+- its gate endcap must keep Gat.d from the Activ pad of the rail contact, and
+- the strip must reach far enough past the bias line for one contact whose Metal1 bar clears the line by M1.b.
+
+An NMOS strip narrower than 0.755 µm therefore has its top edge at 1.41 µm, and a wider one sits on 0.655 µm and grows upward. A PMOS strip narrower than 0.59 µm has its bottom edge at 3.63 µm, and a wider one hangs from 4.22 µm. The 0.74 µm NMOS of the inverter covers 0.67 to 1.41 µm and the 1.12 µm PMOS 3.10 to 4.22 µm.
+
+## What the compiler adds
+
+Besides the devices and routes of the stick, every cell gets the same frame.
+
+| Shape | Layer | Where |
+|---|---|---|
+| Cell outline | prBoundary.boundary | The whole cell. |
+| VSS and VDD rails | Metal1.drawing, Metal1.pin, Metal1.text | Centred on the bottom and top edges, `rails.width` wide, shared with the next row. |
+| VPW and VNW bias lines | Metal1.drawing, Metal1.pin, Metal1.text | On tracks 2 and 10, `bias.width` wide, across the cell. |
+| Rail tongues | Activ.drawing, Cont.drawing, Metal1.drawing | For each VSS or VDD column, as described above. |
+| NWell | NWell.drawing | From `wells.nwell_y` up past the top edge, far enough to hold the PMOS rail contact pad NW.c inside, and `wells.nwell_side` past both sides. |
+| nBuLay | nBuLay.drawing | From below the bottom edge up to the top edge, reaching `wells.nbulay_reach` (at least nmosi.b) past the nearest place an NMOS Activ may take, which is `edge.activ` above the bottom edge and `edge.activ_side` in from the sides. |
+| pSD | pSD.drawing | Over the PMOS half, from `wells.psd_y` to the top edge, only when the cell has a pmos row. |
+| Well labels | Substrate.text, NWell.drawing | VPW half a track below `wells.nwell_y`, VNW half a track above it. |
+
+The VNW well label is put on NWell.drawing rather than on NWell.text, because Magic's GDS reader in the kit takes NWell labels from the drawing layer only.
+
+## Taps and walls
+
+`tap VPW` and `tap VNW` draw an Activ bar across the cell, from `edge.activ_side` on each side, centred on the bias line and 0.30 µm tall (a contact with Cnt.c above and below). Its contacts are spread along it and connect straight to the bias line above. A VPW tap gets its own pSD across the whole cell width, so that taps side by side merge it, enclosing the Activ by pSD.c1 or more above and below, grown until its area meets pSD.k and its height pSD.a. A VNW tap lies inside NWell and gets no pSD of its own. A cell too narrow for the tap's Activ area (Act.d) is an error, and so is a VPW tap whose pSD does not fit between `edge.psd` and `wells.nwell_y`. A tap in a cell with transistor rows is an error. The biastap cell holds one of each in 2 sites.
+
+`wall` draws NWell from the bottom edge up to `wells.nwell_y`, where it meets the cell's NWell. It is inset from both sides by the larger of NW.b/2 and nmosi.c − `edge.activ_side`, so a neighbour's NMOS Activ stays nmosi.c away and two walls side by side stay NW.b apart. A cell narrower than NW.a after the insets is an error. The endcap cell uses it to close the isolated p-well band at a row end.
+
+## Running the compiler
+
+```
+python -m skbias.stick cells/skb_inv_1/skb_inv_1.stick cells/skb_nand2_1/skb_nand2_1.stick --out build/gds
+```
+
+Each stick file is written to `OUT/NAME.gds` with one top cell NAME. `--out` defaults to `build/gds`, and `--kit` names a kit under `$PDK_ROOT` other than the default `ihp-sg13g2`. An error is printed as `error: FILE:LINE: message` on stderr, and the remaining files are still compiled. Errors that belong to the whole file, such as an unreadable file, a missing cell line or a cell name that differs from the file name, carry line 0.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | Every file compiled. |
+| 1 | At least one stick file failed. |
+| 2 | The kit or the template could not be loaded. |
