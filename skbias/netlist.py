@@ -38,6 +38,24 @@ def flatten(text):
     return [re.sub(r"(\w+)='([^']*)'", r"\1=\2", card) for card in cards]
 
 
+SIZE = re.compile(r"\b([wl])=(\S+)", re.I)
+SUFFIXED = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(u|n)$", re.I)
+PLAIN = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.I)
+
+
+def check_sizes(name, cards):
+    """Device sizes must reach LVS as drawn: with a u or n suffix, or plainly in metres."""
+    for card in cards:
+        if not card[:1].lower() == "x":
+            continue
+        for key, value in SIZE.findall(card):
+            if SUFFIXED.match(value):
+                continue
+            if PLAIN.match(value) and 0 < float(value) < 1e-3:
+                continue
+            raise NetlistError(f"{name}: {key}={value} in '{card}' has no unit suffix and is not in metres")
+
+
 def export(name):
     import hdl21 as h
     import ihp_hdl21
@@ -47,6 +65,7 @@ def export(name):
     buffer = io.StringIO()
     h.netlist(module, buffer, fmt="spice")
     cards = flatten(buffer.getvalue())
+    check_sizes(name, cards)
     head = [card for card in cards if card.upper().startswith(".SUBCKT")]
     if len(head) != 1:
         raise NetlistError(f"{name}: expected one subcircuit, found {len(head)}")

@@ -81,6 +81,7 @@ PARSE_ERRORS = {
     "width zero": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0 : VSS A Y"), 3, "above 0"),
     "unequal rows": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A Y A VSS"), 3, "same column count"),
     "bad contact shift": (edit(INVERTER, "contact A 1 5 <<", "contact A 1 5 <>"), 4, "shift '<>'"),
+    "shifted Metal2 point": (edit(INVERTER, "pin Y 2:4 2:8", "pin Y 2:5 t2<:5"), 7, "takes no shift"),
 }
 
 
@@ -107,6 +108,7 @@ COMPILE_ERRORS = {
                                 "no diffusion after it"),
     "no diffusion before gate": (edit(INVERTER, "pmos 1.12 : VDD A Y", "pmos 1.12 : . A Y"), 2,
                                  "no diffusion before it"),
+    "Metal2 track outside": (edit(INVERTER, "pin Y 2:4 2:8", "pin Y 2:5 t3:5"), 7, "outside the cell"),
 }
 
 
@@ -256,6 +258,19 @@ def test_shapes_on_grid(kit, inverter):
             assert all(value % grid == 0 for value in box), f"{layer} {box}"
 
 
+def test_pin_at_the_cell_side(kit, tmp_path):
+    # Metal2 tracks moved 0.04 um left bring pin A's via landing within half of M1.b of the cell side
+    text = templates.TEMPLATE.read_text().replace("offset = 0.24 ", "offset = 0.20 ")
+    assert "offset = 0.20 " in text
+    path = tmp_path / "skbias.toml"
+    path.write_text(text)
+    moved = templates.load(kit, path)
+    with pytest.raises(StickError) as caught:
+        compiled(edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5"), kit, moved)
+    assert caught.value.line == 6 and "half of M1.b" in caught.value.text
+    compiled(edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5"), kit, templates.load(kit))
+
+
 # Command line
 
 def run_command(*args):
@@ -285,3 +300,23 @@ def test_command_writes_gds(kit, tmp_path):
     activ = layout.find_layer(*kit.layer("Activ.drawing"))
     assert activ is not None
     assert not layout.top_cell().shapes(activ).is_empty()
+
+
+# Pins reach Metal2
+
+@pytest.mark.parametrize("name", ["skb_inv_1", "skb_nand2_1"])
+def test_every_pin_takes_a_via_on_a_metal2_track(kit, template, name):
+    path = ROOT / "cells" / name / f"{name}.stick"
+    shapes, compiler = compile_stick(parse(path), kit, template)
+    via, side, end = limit(kit, "V1.a"), limit(kit, "V1.c"), limit(kit, "V1.c1")
+    pitch, offset = nm(template["metal2.pitch"]), nm(template["metal2.offset"])
+    tracks = range(offset, compiler.width, pitch)
+    pins = shapes.boxes["Metal1.pin"]
+    for layer, net, x, y in shapes.texts:
+        if layer != "Metal1.text" or net in ("VDD", "VSS", "VPW", "VNW"):
+            continue
+        boxes = [box for box in pins if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        landings = [track for box in boxes for track in tracks
+                    if box[0] <= track - via // 2 - end and track + via // 2 + end <= box[2]
+                    and box[3] - box[1] >= via + 2 * side]
+        assert landings, f"pin {net} of {name} takes no Via1 on a Metal2 track"

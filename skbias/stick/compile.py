@@ -26,7 +26,7 @@ class Rules:
         rule, tpl = self.kit.rule, self.template
         names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b",
                  "Act.d", "M1.b", "M1.c", "M1.c1", "NW.a", "NW.b", "NW.c", "NW.e", "nmosi.c", "pSD.a", "pSD.c",
-                 "pSD.c1", "pSD.k"]
+                 "pSD.c1", "pSD.k", "V1.a", "V1.c1"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
         self.site = nm(tpl["site.width"])
@@ -43,6 +43,8 @@ class Rules:
         self.psd_y = nm(tpl["wells.psd_y"])
         self.nbulay_reach = nm(tpl["wells.nbulay_reach"])
         self.nwell_side = nm(tpl["wells.nwell_side"])
+        self.metal2_pitch = nm(tpl["metal2.pitch"])
+        self.metal2_offset = nm(tpl["metal2.offset"])
         self.vpw_track = tpl["bias.vpw_track"]
         self.vnw_track = tpl["bias.vnw_track"]
         self.first_track = tpl["signal.first_track"]
@@ -372,13 +374,20 @@ class Compiler:
             pad = self.pad(contact)
             s.box("GatPoly.drawing", min(x, self.x(contact.column)) - r["Gat.a"] // 2, pad[1],
                   max(x, self.x(contact.column)) + r["Gat.a"] // 2, pad[3])
-        s.box("Metal1.drawing", x - half, low - r["M1.c1"], x + half, high + r["M1.c1"])
+        pad = (x - half, low - r["M1.c1"], x + half, high + r["M1.c1"])
+        self.side_clearance(pad, contact.line)
+        s.box("Metal1.drawing", *pad)
 
     def point(self, point):
         r = self.rules
-        if point.column >= max(self.stick.columns, 1):
+        if point.metal2:
+            x = r.metal2_offset + point.column * r.metal2_pitch
+            if x >= self.width:
+                self.fail(point.line, f"Metal2 track {point.column} is outside the cell")
+        elif point.column >= max(self.stick.columns, 1):
             self.fail(point.line, f"column {point.column} is outside the cell")
-        x = self.x(point.column, point.shift)
+        else:
+            x = self.x(point.column, point.shift)
         if point.track in ("n", "p"):
             kind = "nmos" if point.track == "n" else "pmos"
             bar = self.bars.get((kind, point.column))
@@ -389,20 +398,36 @@ class Compiler:
             self.fail(point.line, f"track {point.track} is no signal track")
         return x, r.track(point.track)
 
-    def wire(self, wire, width, layer):
+    def wire(self, wire, width, layer, landing=False):
+        """Boxes along the path. With landing, a path end on a Metal2 track reaches far enough to hold
+        a Via1 with its V1.c1 end enclosure."""
+        r = self.rules
         half = width // 2
+        via_end = r["V1.a"] // 2 + r["V1.c1"]
+        ends = [via_end if landing and point.metal2 else half for point in wire.points]
         points = [self.point(point) for point in wire.points]
         if len(points) == 1:
-            points = points * 2
+            points, ends = points * 2, ends * 2
         boxes = []
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            box = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        for (x1, y1), (x2, y2), end1, end2 in zip(points, points[1:], ends, ends[1:]):
+            low, high = ((end1, end2) if (x1, y1) <= (x2, y2) else (end2, end1))
+            if x1 == x2:
+                box = (x1 - half, min(y1, y2) - low, x1 + half, max(y1, y2) + high)
+            else:
+                box = (min(x1, x2) - low, y1 - half, max(x1, x2) + high, y1 + half)
+            self.side_clearance(box, wire.line)
             self.shapes.box(layer, *box)
             boxes.append(box)
         return boxes
 
+    def side_clearance(self, box, line):
+        """Metal1 off the full-width lines keeps half of M1.b from the cell sides, so that any neighbour may abut."""
+        margin = -(-self.rules["M1.b"] // 2)
+        if box[0] < margin or box[2] > self.width - margin:
+            self.fail(line, "Metal1 comes closer than half of M1.b to the cell side")
+
     def pin(self, pin):
-        boxes = self.wire(pin, self.rules.pin, "Metal1.drawing")
+        boxes = self.wire(pin, self.rules.pin, "Metal1.drawing", landing=True)
         for box in boxes:
             self.shapes.box("Metal1.pin", *box)
         left, bottom, right, top = boxes[0]

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
-POINT = re.compile(r"(\d+)(<<|>>|<|>|):(\d+|n|p)$")
+POINT = re.compile(r"(t?)(\d+)(<<|>>|<|>|):(\d+|n|p)$")
 SHIFTS = {"<<": -2, "<": -1, "": 0, ">": 1, ">>": 2}
 
 
@@ -25,10 +25,11 @@ class Row:
 
 @dataclass
 class Point:
-    column: int
+    column: int          # a diffusion or gate column, or a Metal2 track where metal2 is set
     shift: int           # -1 or +1 by the contact shift, -2 or +2 onto the next diffusion column
     track: object        # an int, or "n" / "p" for the contact bar of that strip
     line: int
+    metal2: bool = False
 
 
 @dataclass
@@ -73,9 +74,11 @@ class Stick:
 def _point(path, number, word):
     match = POINT.match(word)
     if not match:
-        raise StickError(path, number, f"'{word}' is no point: write COLUMN:TRACK, as 2:7, 3<:5 or 4:n")
-    track = match[3] if match[3] in "np" else int(match[3])
-    return Point(int(match[1]), SHIFTS[match[2]], track, number)
+        raise StickError(path, number, f"'{word}' is no point: write COLUMN:TRACK, as 2:7, 3<:5, 4:n or t1:5")
+    track = match[4] if match[4] in "np" else int(match[4])
+    if match[1] and (match[3] or track in ("n", "p")):
+        raise StickError(path, number, f"'{word}': a Metal2 track point takes no shift and a signal track")
+    return Point(int(match[2]), SHIFTS[match[3]], track, number, bool(match[1]))
 
 
 def _net(path, number, word):
@@ -145,7 +148,8 @@ def parse(path, text=None):
                                  else "write 'pin NET POINT [POINT]'")
             points = [_point(path, number, word) for word in args[1:]]
             for first, second in zip(points, points[1:]):
-                if (first.column, first.shift) != (second.column, second.shift) and first.track != second.track:
+                same_x = (first.metal2, first.column, first.shift) == (second.metal2, second.column, second.shift)
+                if not same_x and first.track != second.track:
                     raise StickError(path, number, "each step of a wire keeps its column or its track")
             (stick.wires if keyword == "wire" else stick.pins).append(Wire(_net(path, number, args[0]), points, number))
         elif keyword == "tap":

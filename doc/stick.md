@@ -17,11 +17,11 @@ nmos 0.74 : VSS A Y
 
 contact A 1 5 <<
 wire Y 2:n 2:p
-pin A 1<<:4 1<<:6
-pin Y 2:4 2:8
+pin A t0:5 1<<:5
+pin Y 2:5 t2:5
 ```
 
-The two rows are read column by column. Column 0 is a diffusion column holding the sources (VDD above, VSS below), column 1 is the gate A shared by both devices, and column 2 holds the drains on net Y. The PMOS is 1.12 µm wide and the NMOS 0.74 µm. The gate gets one contact on track 5, moved two steps left so that it sits over column 0. The Y wire runs from the middle of the NMOS drain contacts (`2:n`) up to the PMOS drain contacts (`2:p`). Both pins are vertical Metal1 stripes on the signal tracks.
+The two rows are read column by column. Column 0 is a diffusion column holding the sources (VDD above, VSS below), column 1 is the gate A shared by both devices, and column 2 holds the drains on net Y. The PMOS is 1.12 µm wide and the NMOS 0.74 µm. The gate gets one contact on track 5, moved two steps left so that it sits over column 0. The Y wire runs from the middle of the NMOS drain contacts (`2:n`) up to the PMOS drain contacts (`2:p`). Both pins run along track 5 from their net's metal to the nearest Metal2 track (`t0` and `t2`), so a router can drop a Via1 on each.
 
 ## Statements
 
@@ -77,11 +77,11 @@ The contact shift is the largest step, rounded down to the grid, that keeps the 
 
 ## Points, wires and pins
 
-A point is written `COLUMN[SHIFT]:TRACK`, as in `2:7`, `3<:4` or `1<<:6`. The shift moves the point by the same steps as a contact shift, so `1<<:4` lies on column 0. TRACK is a signal track number, or `n` or `p` for the middle of the contact bar of that column in the nmos or pmos row. A column without a contact bar there (a rail column, a `~` column or a gate column) has no `n` or `p` point.
+A point is written `COLUMN[SHIFT]:TRACK`, as in `2:7`, `3<:4` or `1<<:6`. The shift moves the point by the same steps as a contact shift, so `1<<:4` lies on column 0. A point `tN:TRACK` lies on Metal2 track N (`metal2.offset` plus N times `metal2.pitch`) and takes no shift. TRACK is a signal track number, or `n` or `p` for the middle of the contact bar of that column in the nmos or pmos row. A column without a contact bar there (a rail column, a `~` column or a gate column) has no `n` or `p` point.
 
-Each step of a wire or pin keeps either its column or its track. The compiler draws every step as a rectangle from point to point, widened on all sides by half the wire width, so the corners of a path are closed. A pin is drawn on both Metal1.drawing and Metal1.pin, and its label goes on Metal1.text at the middle of its first step. A pin with one point is a square.
+Each step of a wire or pin keeps either its column or its track. The compiler draws every step as a rectangle from point to point, widened on all sides by half the wire width, so the corners of a path are closed. A pin is drawn on both Metal1.drawing and Metal1.pin, and its label goes on Metal1.text at the middle of its first step. A pin end on a Metal2 track reaches V1.a/2 + V1.c1 (0.145 µm) past the track, so that a Via1 with its end enclosure fits there. A pin with one point is a square. Wires, pins and gate contact metal must stay half of M1.b inside the cell sides, so that any neighbour can abut, and the compiler stops with an error where they don't.
 
-The compiler does not check Metal1 spacing between wires, pins, contact bars and gate contacts, so we rely on the sign-off DRC for that. Note that two neighbouring columns are only 0.255 µm apart, too close for two parallel Metal1 wires.
+Apart from the cell sides, the compiler does not check Metal1 spacing between wires, pins, contact bars and gate contacts, so we rely on the sign-off DRC for that. Note that two neighbouring columns are only 0.255 µm apart, too close for two parallel Metal1 wires.
 
 ## The second example
 
@@ -97,12 +97,12 @@ nmos 0.74 : VSS B ~ A Y
 contact B 1 5 <<
 contact A 3 4 <
 wire Y 4:n 4:7 2:7 2:p
-pin A 3<:4 3<:6
-pin B 1<<:4 1<<:6
+pin A t1:4 3<:4
+pin B t0:5 1<<:5
 pin Y 2:7 4:7
 ```
 
-The two PMOS devices are in parallel. They share the drain Y in column 2, and each has a VDD source on the outside. The NMOS devices are in series, joined by the uncontacted column 2. The B contact moves onto column 0, as in the inverter. The A contact moves only one step left, since a move onto column 2 would bring its pad within Gat.b of gate B. The shift also keeps pin A clear of the Y wire on column 4. The Y wire climbs from the NMOS drain to track 7, crosses to column 2 and rises into the PMOS drain bar.
+The two PMOS devices are in parallel. They share the drain Y in column 2, and each has a VDD source on the outside. The NMOS devices are in series, joined by the uncontacted column 2. The B contact moves onto column 0, as in the inverter. The A contact moves only one step left, since a move onto column 2 would bring its pad within Gat.b of gate B. The shift also keeps pin A clear of the Y wire on column 4. Pin A runs along track 4 to Metal2 track 1 and pin B along track 5 to Metal2 track 0, one track apart so that they pass each other. Pin Y, on track 7, already crosses Metal2 track 2. The Y wire climbs from the NMOS drain to track 7, crosses to column 2 and rises into the PMOS drain bar.
 
 ## Placement
 
