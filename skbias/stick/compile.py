@@ -26,7 +26,7 @@ class Rules:
         rule, tpl = self.kit.rule, self.template
         names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b",
                  "Act.d", "M1.b", "M1.c", "M1.c1", "NW.a", "NW.b", "NW.c", "NW.e", "nmosi.c", "pSD.a", "pSD.c",
-                 "pSD.c1", "pSD.k", "V1.a", "V1.c1"]
+                 "pSD.c1", "pSD.d1", "pSD.k", "V1.a", "V1.c1"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
         self.site = nm(tpl["site.width"])
@@ -77,6 +77,11 @@ class Rules:
         """How far a gate contact may move off its gate before its poly pad meets the next gate (Gat.b)."""
         pad = self["Cnt.a"] // 2 + self["Cnt.d"]
         return self.down(2 * self.half_pitch - self["Gat.a"] // 2 - self["Gat.b"] - pad)
+
+    @property
+    def psd_band(self):
+        """Bottom of the pSD band of cells with no PMOS: pSD.d1 above the N+ tap under the VNW line."""
+        return self.track(self.vnw_track) + self.diffusion_half + self["pSD.d1"]
 
     @property
     def vpw(self):
@@ -225,11 +230,15 @@ class Compiler:
         above = r.up(max(r["NW.c"] - (height - r.rail_contact("pmos")[3]), 0))
         s.box("NWell.drawing", -r.nwell_side, r.nwell_y, width + r.nwell_side, height + above)
         reach = r.nbulay_reach
-        s.box("nBuLay.drawing", -(reach - r.activ_side), -(reach - r.activ_edge), width + reach - r.activ_side, height)
-        if "pmos" in self.stick.rows:
-            # pSD runs to the VDD edge and merges with the mirrored row's: kept 0.09 inside on both
-            # rows it would leave 0.18 um between them, under pSD.b
-            s.box("pSD.drawing", 0, r.psd_y, width, height)
+        # an endcap's nBuLay stops at its outer side, under its NWell wall
+        left = 0 if self.stick.wall else -(reach - r.activ_side)
+        s.box("nBuLay.drawing", left, -(reach - r.activ_edge), width + reach - r.activ_side, height)
+
+        # Every cell carries pSD along its VDD edge, so that the band runs unbroken along the row and merges
+        # with the mirrored row's. Kept inside the edge on both rows it would break pSD.b, and where a cell
+        # with pSD met one without across the rail the two would touch at a corner.
+        bottom = r.psd_y if "pmos" in self.stick.rows else r.psd_band
+        s.box("pSD.drawing", 0, bottom, width, height)
         s.text("Substrate.text", "VPW", width // 2, r.nwell_y - r.pitch // 2)
         s.text("NWell.drawing", "VNW", width // 2, r.nwell_y + r.pitch // 2)
 
@@ -458,11 +467,13 @@ class Compiler:
             s.box("pSD.drawing", 0, activ[1] - margin, self.width, activ[3] + margin)
 
     def wall(self, line):
+        """NWell from the outer (left) side to NW.b/2 short of the inner side. The p-well band then ends
+        inside the wall, with no p region over nBuLay left outside the ring."""
         r = self.rules
         inset = r.up(max(-(-r["NW.b"] // 2), r["nmosi.c"] - r.activ_side))
-        if self.width - 2 * inset < r["NW.a"]:
+        if self.width - inset < r["NW.a"]:
             self.fail(line, "the cell is too narrow for an NWell wall")
-        self.shapes.box("NWell.drawing", inset, 0, self.width - inset, r.nwell_y)
+        self.shapes.box("NWell.drawing", -r.nwell_side, 0, self.width - inset, r.nwell_y)
 
 
 def compile_stick(stick, kit, template):
