@@ -9,13 +9,14 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/skbias_site.lef
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+ARRAY := $(BUILD)/gds/skb_array.gds $(BUILD)/spice/skb_array.spice
 SKBIAS := $(wildcard skbias/*.py skbias/stick/*.py) template/skbias.toml
 
 .PHONY: all views venv test pytest signoff commit-views clean
 
 all: views $(BUILD)/doc/skb_inv_1.png
 
-views: $(GDS) $(SPICE) $(LEF) $(VERILOG)
+views: $(GDS) $(SPICE) $(LEF) $(VERILOG) $(ARRAY)
 
 # venvs
 venv: .venv/.done .venv-hdl21/.done
@@ -34,6 +35,10 @@ venv: .venv/.done .venv-hdl21/.done
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(SKBIAS) .venv/.done
 	$(PYTHON) -m skbias.stick $< --out $(BUILD)/gds
+
+# the project's abutment array and its netlist
+$(ARRAY) &: $(GDS) $(SPICE) skbias/array.py
+	$(PYTHON) -m skbias.array --gds $(BUILD)/gds --spice $(BUILD)/spice
 
 # netlists
 $(BUILD)/spice/%.spice: cells/%/schematic.py skbias/netlist.py .venv-hdl21/.done

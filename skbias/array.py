@@ -1,0 +1,177 @@
+"""The project's abutment array: rows laid out as a block would place them, with its netlist.
+
+Rows alternate MX and R0 from the bottom, so the first row is flipped and every p-well band is closed by
+the NWell of its two rows and by an endcap at each end. Each row walks all ordered pairs of row cells in
+both orientations, rotated by a different amount per row so that rows sharing a rail meet at many offsets,
+and a bias tap is added wherever the next would otherwise be more than the tap distance away.
+"""
+
+import argparse
+import sys
+from itertools import product
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit as kits
+from . import template as templates
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
+
+
+class ArrayError(Exception):
+    pass
+
+
+def pair_walk(nodes):
+    """A sequence in which every ordered pair of nodes (each with itself too) stands side by side once."""
+    edges = {node: list(nodes) for node in nodes}
+    stack, walk = [nodes[0]], []
+    while stack:
+        node = stack[-1]
+        if edges[node]:
+            stack.append(edges[node].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def read_cells(gds_dir, names):
+    layout = db.Layout()
+    for name in names:
+        path = Path(gds_dir) / f"{name}.gds"
+        if not path.exists():
+            raise ArrayError(f"{path} does not exist")
+        layout.read(str(path))
+        if layout.cell(name) is None:
+            raise ArrayError(f"{path} holds no cell {name}")
+    return layout
+
+
+def read_ports(spice_dir, name):
+    path = Path(spice_dir) / f"{name}.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ArrayError(f"cannot read {path}: {error.strerror}") from None
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ArrayError(f"{path} has no .subckt {name}")
+
+
+def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=4, name="skb_array"):
+    if rows < 2 or rows % 2:
+        raise ArrayError("the array needs an even number of rows, two at least")
+    layout = read_cells(gds_dir, [*row_cells, tap, endcap, fill])
+    dbu = layout.dbu
+    height = round(template.height / dbu)
+    distance = round(template["taps.distance"] / dbu)
+    width = {cell: layout.cell(cell).bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
+             for cell in [*row_cells, tap, endcap, fill]}
+    top = layout.create_cell(name)
+    walk = pair_walk([(cell, mirrored) for cell, mirrored in product(row_cells, (False, True))])
+    instances = []
+
+    lines = []
+    for row in range(rows):
+        shift = (row * 3) % (len(walk) - 1)
+        sequence = walk[shift:-1] + walk[:shift] + [walk[shift]]
+        placed = [(endcap, False)]
+        since_tap = 0
+        for cell, mirrored in sequence:
+            if cell == tap:
+                since_tap = 0
+            elif since_tap + width[cell] > distance:
+                placed.append((tap, False))
+                since_tap = 0
+            placed.append((cell, mirrored))
+            since_tap += width[cell]
+        lines.append(placed)
+
+    # rows of a band must end together, or the two endcap walls miss each other at the shared rail
+    longest = max(sum(width[cell] for cell, _ in placed) for placed in lines)
+    for row, placed in enumerate(lines):
+        short = longest - sum(width[cell] for cell, _ in placed)
+        if short % width[fill]:
+            raise ArrayError(f"row {row} cannot be filled out with {fill}")
+        placed += [(fill, False)] * (short // width[fill]) + [(endcap, True)]
+
+        flipped = row % 2 == 0
+        x = 0
+        y = (row + 1) * height if flipped else row * height
+        for cell, mirrored in placed:
+            # MY about the cell's own outline, MX about the row's rail
+            if mirrored and flipped:
+                trans = db.Trans(db.Trans.R180, x + width[cell], y)
+            elif mirrored:
+                trans = db.Trans(db.Trans.M90, x + width[cell], y)
+            elif flipped:
+                trans = db.Trans(db.Trans.M0, x, y)
+            else:
+                trans = db.Trans(db.Trans.R0, x, y)
+            top.insert(db.CellInstArray(layout.cell(cell).cell_index(), trans))
+            instances.append(cell)
+            x += width[cell]
+
+    label_rails(layout, top, kit, template, rows, height)
+    return layout, top, netlist(name, instances, spice_dir)
+
+
+def label_rails(layout, top, kit, template, rows, height):
+    """One label on every rail and bias line of every row, at its left end, as the sign-off asks of ports."""
+    text = layout.layer(*kit.layer("Metal1.text"))
+    pitch = round(template.track_pitch / layout.dbu)
+    inset = round(0.2 / layout.dbu)
+    for row in range(rows):
+        flipped = row % 2 == 0
+        base = (row + 1) * height if flipped else row * height
+        step = -pitch if flipped else pitch
+        for net, track in (("VSS", 0), ("VPW", template["bias.vpw_track"]), ("VNW", template["bias.vnw_track"]),
+                           ("VDD", template["site.tracks"])):
+            top.shapes(text).insert(db.Text(net, db.Trans(inset, base + track * step)))
+
+
+def netlist(name, instances, spice_dir):
+    lines = [f"* {name}: generated by skbias/array.py from the placement it draws, do not edit",
+             f".subckt {name} {' '.join(SUPPLIES)}"]
+    for index, cell in enumerate(instances):
+        ports = read_ports(spice_dir, cell)
+        if tuple(ports[-4:]) != SUPPLIES:
+            raise ArrayError(f"{cell}: ports {' '.join(ports)} do not end in {' '.join(SUPPLIES)}")
+        nodes = [f"x{index}_{port}" for port in ports[:-4]] + list(SUPPLIES)
+        lines.append(f"X{index} {' '.join(nodes)} {cell}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m skbias.array")
+    parser.add_argument("--cells", nargs="+", default=["skb_inv_1", "skb_nand2_1", "skb_biastap", "skb_fill_1"])
+    parser.add_argument("--tap", default="skb_biastap")
+    parser.add_argument("--endcap", default="skb_endcap")
+    parser.add_argument("--fill", default="skb_fill_1")
+    parser.add_argument("--rows", type=int, default=4)
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--spice", type=Path, default=ROOT / "build" / "spice")
+    parser.add_argument("--name", default="skb_array")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.load()
+        template = templates.load(kit)
+        layout, top, text = build(kit, template, args.gds, args.spice, args.cells, args.tap, args.endcap,
+                                  args.fill, args.rows, args.name)
+    except (kits.KitError, templates.TemplateError, ArrayError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(str(args.gds / f"{args.name}.gds"), options)
+    (args.spice / f"{args.name}.spice").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
