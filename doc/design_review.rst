@@ -49,7 +49,9 @@ are those of the skbias architecture unless another document is given.
        the floorplan rule, with the first row flipped, an even number of
        rows and endcaps at both row ends (section Rules).
      - The decks on the project's array in CI, added with the decks.
-     - Not built yet, in the pending list.
+     - The array is built (``skbias/array.py``) and passes the sign-off DRC
+       and LVS as a block. The decks are not built yet and stand in the
+       pending list.
    * - 3
      - Written with ``clocked_on : "CLK"`` and ``clocked_on_also : "!CLK"``,
        the dual-edge flip-flop reads as a master-slave flip-flop. When D
@@ -239,3 +241,234 @@ Two points that look like faults are not, as the first review found. The
 two balanced paths of the flip-flop move apart by only about 3 % from tt to
 ss. Magic ties the body of a tapless cell to a VPW tap a few micrometres
 away inside the same p-well, which is what the skbias architecture expects.
+
+Review of the template as drawn
+-------------------------------
+
+One reviewer compared the template as drawn with the plan's library template
+and its rules, and looked for a concrete failing case in each of the six
+places where they differ. The reviewer read the plan, its first review,
+``doc/template.md``, ``doc/stick.md``, ``template/skbias.toml`` and the stick
+compiler. The cells were compiled from their stick files, together with a
+test cell of 12 sites and ten gates that is not part of the library. Two
+arrays were laid out with KLayout's Python module and run through the kit's
+DRC without the density rules. Array A has four rows that end in endcaps at
+the same x, the inverter, the nand2 and the test cell beside a tap in both
+orientations, and taps under and beside PMOS cells across the shared VDD
+rail. Array B holds four small blocks: endcaps back to back, rows that
+share a rail but end at different x, rows with unfilled gaps, and mirrored
+endcaps. A short script counted the
+NWell holes over nBuLay in both arrays, with the kit's LVS definition of an
+isolated p-well, and listed the NMOS Activ and the P+ taps in each. The
+arrays were built from the cells before their pins were moved to the Metal2
+tracks, which changed Metal1 only. Where a row says that a case was worked
+out or reasoned, nothing was run for it.
+
+.. list-table:: Failing cases in the template as drawn
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - \#
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - PMOS pSD that runs to the VDD edge touches the pSD of the row above
+       only at a corner wherever a cell without PMOS pSD (a fill, a tap or
+       an endcap) ends in one row at the same x where another one starts
+       in the other row. KLayout merges the two into one shape with a neck
+       of zero width, which gives pSD.a and pSD.b. Array A showed this at
+       five places along its shared VDD rail, three of them not planned,
+       so a routed block with fill cells and staggered taps will almost
+       surely have it. The sign-off abutment check does not place this
+       case.
+     - serious
+     - Keep every pSD edge 0.155 um (half of pSD.b) inside the VDD edge, so
+       that two rows leave 0.31 um between them in every position, corners
+       included. The PMOS rail contact then moves 0.065 um down and the
+       top of the PMOS strip to 4.155 um. Worked out for the inverter, this
+       keeps two PMOS contacts, gate contacts on tracks 4 to 6 and NW.c.
+       Another fix is pSD along the whole VDD edge in every cell, with the
+       tap's pSD kept 0.03 um (pSD.d1) above its N+ tap. Either needs a
+       change in ``skbias/stick/compile.py`` and a separate VDD keep-out in
+       ``template/skbias.toml``.
+     - The kit's DRC on array A. The abutment array is to gain rows that
+       share a VDD rail where a fill or a tap ends in one row exactly where
+       one starts in the other.
+   * - R2
+     - The PMOS pSD at the VDD edge was checked against N+ Activ and for
+       notches. The only N+ Activ in a PMOS half is the tap's VNW tap,
+       which lies 0.69 um from the VDD edge and 0.18 um inside its cell
+       sides, against 0.03 um for pSD.d1. No cell without pSD is narrower
+       than one site, and 0.48 um is more than pSD.b, so a gap in the pSD
+       of one row forms no notch.
+     - not a fault
+     - None is needed.
+     - The kit's DRC on array A, with taps under, over and beside PMOS
+       cells, gave no pSD.d, pSD.d1 or notch finding apart from R1.
+   * - R3
+     - The tap's pSD reaches its cell sides, so a neighbour's N+ Activ at
+       the 0.18 um side keep-out meets it at exactly pSD.d. The compiler
+       centres the columns, and a row of 21 columns (ten gates, as in the
+       test cell) is the shortest that puts the NMOS Activ exactly on
+       0.18 um. The nearest NMOS gate
+       is then 0.52 um from the cell side, against 0.30 um for pSD.j.
+     - not a fault
+     - The rule holds with no margin. ``check()`` in
+       ``skbias/template.py`` holds the side keep-out to pSD.c only. It
+       should hold it to pSD.d as well, since the tap relies on that. The
+       two values are equal in this kit, so nothing fails today.
+     - The kit's DRC on array A, with the test cell on both sides of a tap
+       in both orientations and two taps side by side, gave no pSD finding.
+   * - R4
+     - At a row end the endcap's NWell covers the 0.70 um overhang of the
+       last cell, and a mirrored endcap is the same shape, because the wall
+       is centred. At the block edge the NWell reaches 0.70 um and nBuLay
+       1.06 um past the outermost site, outside the LEF size of every cell.
+     - minor
+     - Inside a block none is needed. The block script should keep the core
+       at least 1.06 um from the die edge, and whatever sits beside a block
+       must keep NBL.c to NBL.f and NW.b1 from these shapes. This part was
+       reasoned only.
+     - The kit's DRC on array A and on the mirrored endcaps of array B gave
+       no NWell or nBuLay finding.
+   * - R5
+     - Two rows that share a VSS rail but end at different x leave their
+       endcap walls offset. In array B an offset of one site gave NW.a and
+       nmosi.d where the walls meet, two sites gave NW.b and an open ring,
+       and three sites brought one row's wall within NW.d of the other
+       row's N+ Activ. With the ring open, no NMOS of the band lies in an
+       isolated p-well by the kit's LVS definition.
+     - minor
+     - The planned blocks have a rectangular core, so their rows end
+       together. The floorplan rule should still say that both rows of a
+       band end at the same x and that a blockage covers whole bands.
+     - The kit's DRC and the hole count on array B. The ring rule is to
+       get a case with offset rows.
+   * - R6
+     - With endcaps at the same x in both rows of a band, the wall of one
+       row meets the wall of the other at the VSS rail, and the band is a
+       single NWell hole over nBuLay.
+     - not a fault
+     - None is needed.
+     - The hole count on arrays A and B. Each band came out as one hole
+       that holds all of its NMOS Activ and its taps, with mirrored
+       endcaps too.
+   * - R7
+     - Outside the wall, the endcap's 0.31 um strip and its nBuLay overhang
+       form a p region over nBuLay that the ring does not enclose. It is
+       1.37 um wide in the p-well halves and 0.36 um wide in the NWell
+       halves, and it runs the full height of both block sides. The kit
+       sees it as substrate and nothing is in it, so the silicon is not at
+       risk. The ring rule as the plan words it ("every p-well region that
+       overlaps nBuLay is enclosed by NWell") will report it on every
+       block.
+     - moderate
+     - Either the ring rule judges only p regions over nBuLay that hold
+       Activ, as the kit's nmosi rules do, or the endcap is redrawn. The
+       redrawn endcap would be one-sided (or come as a left and a right
+       cell), with NWell from its wall across the outer side, and with no
+       nBuLay of its own beyond the NWell. The last cell's nBuLay then ends
+       0.38 um inside the endcap, under its NWell. This also removes R8.
+       The change belongs in the ``wall`` code of
+       ``skbias/stick/compile.py``.
+     - The hole count on array A showed the strip. The ring rule's cases
+       are still to be written.
+   * - R8
+     - Two endcaps back to back keep NW.b between their walls, and the
+       kit's DRC is clean. The 0.62 um of p-well between the walls is
+       closed by NWell above and below, so it becomes an isolated p-well
+       of its own with no tap. It is floating, and the planned tie rule
+       will report it as untied.
+     - moderate
+     - The one-sided endcap of R7 puts NWell on both outer sides, so that
+       two endcaps back to back merge their NWell and leave no hole.
+       Otherwise the tie rule must let an isolated p-well without Activ go
+       untied.
+     - The hole count on array B found the hole, 0.62 by 5.04 um in each
+       band, with no tap.
+   * - R9
+     - A row gap left unfilled opens the well structure. In array B a gap
+       of three or four sites gave NW.b between the NWell overhangs, and
+       five sites split nBuLay (NBL.c, NBL.d, NW.b1) and opened the ring.
+     - not a fault
+     - The block script fills every gap before the GDS is streamed, and a
+       missed fill shows up in the kit's DRC.
+     - The kit's DRC on array B.
+   * - R10
+     - The bias lines are 0.22 um wide, which takes a Via1 with 0.015 um
+       of side enclosure. The NMOS drain bars sit exactly M1.b from the VPW
+       line. A wider Metal1 stripe drawn by the block on a bias track would
+       therefore break M1.b, and above 0.30 um M1.e as well. This was
+       worked out from the inverter's geometry.
+     - minor
+     - None is needed in the cells. The block script should draw its bias
+       stripes exactly 0.22 um wide, as in its probe.
+     - The kit's DRC on the routed block, when built.
+   * - R11
+     - The pins were first drawn as vertical stripes on the columns. The
+       columns lie 0.255 um apart and are centred in the cell, so for the
+       inverter and the nand2 no input pin held a Via1 landing on a Metal2
+       track (0.24 um plus whole 0.48 um pitches), nor did the inverter's
+       output. The access rule would have found no access point on them. In the current cells each pin
+       runs along a signal track to the nearest Metal2 track, and each
+       signal pin now holds one landing in both orientations, as worked out
+       from the LEF.
+     - serious
+     - Fixed in the current cells. Until the access rule exists, the stick
+       compiler could refuse a pin that holds no landing on a Metal2 track,
+       since nothing checks that now.
+     - The access rule and the planted fault with a shrunk pin, both still
+       pending.
+   * - R12
+     - With the inverter's strips, a gate contact fits on tracks 4 to 6,
+       and a Metal1 wire can cross a contacted column only on tracks 4 to 7,
+       because track 3 runs into the NMOS contact bars and tracks 8 and 9
+       into the PMOS ones. A gate contact's Metal1 is 0.095 um from Metal1
+       on the next column, so it cannot sit beside a column whose wire
+       passes that track. Split NMOS and PMOS gates in one column need
+       tracks 4 and 6 to keep Gat.b. Every pin also takes a stretch of one
+       of these tracks to reach a Metal2 track. One width applies to a
+       whole row, so the flip-flop can be sized only by fingers. Wider
+       strips leave fewer tracks, down to track 6 alone near the widest
+       strips the wells allow (an NMOS of 1.475 um and a PMOS of 1.39 um). These
+       counts come from the compiler's own strip placement. That a flip-flop
+       of about thirty transistors and some ten internal nets does not fit
+       is reasoned only, since it was not drawn.
+     - moderate
+     - Before more cells are drawn, the stick of skb_decpff_1 should be
+       laid out at least as far as its columns and a track for every net.
+       If it does not fit, the format should gain Metal2 inside the cell,
+       on the Metal2 tracks, and widths per strip. Only four cells would
+       need redrawing today.
+     - The sign-off DRC and LVS of skb_decpff_1, when drawn.
+
+What was done about these cases
+-------------------------------
+
+R1 was fixed with the second of the two fixes. Every cell now carries pSD along
+its whole VDD edge, so the band runs unbroken along each row and merges with the
+mirrored row's. A cell with no PMOS starts its band pSD.d1 above the N+ tap
+under the VNW line, and its band is 0.66 um tall. The first fix does not fit,
+because a PMOS rail contact 0.065 um lower puts its Metal1 tab 0.115 um from the
+VNW line, under M1.b. The project's abutment array (``skbias/array.py``) now
+stands in the sign-off run as a block of its own, judged by the kit's DRC and by
+LVS. Its four rows meet across each shared rail at many offsets. Built from the
+cells as they were before the fix, it gave 12 pSD.a and 12 pSD.b markers at the
+shared VDD rail, and built from the current cells it is clean.
+
+R7 and R8 were fixed with a one-sided endcap of two sites. Its NWell runs from
+0.70 um past its outer side to 0.31 um short of its inner side, and its own
+nBuLay stops at its outer side, so no p region over nBuLay is left outside the
+ring. Two endcaps back to back with their outer sides together merge their
+NWell. Back to back with their inner sides together they still leave 0.62 um of
+untied p-well, which no block places.
+
+R3 was followed up: the template check now holds the side keep-out to pSD.d as
+well as pSD.c. R11 was fixed while the review ran, and the stick tests now
+require every signal pin of the inverter and the nand2 to hold a Via1 landing on
+a Metal2 track. The array pads every row with fill cells to one length before
+its right endcap, which is the floorplan rule of R5. R4, R5, R9 and R10 are
+carried to the routed block, and R12 to the flip-flop, whose stick is to be laid
+out first.

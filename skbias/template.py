@@ -68,6 +68,7 @@ def check(template, kit):
     need(2 * template["edge.activ"] >= rule("Act.b"), "Activ keep-out under half of Act.b")
     need(2 * template["edge.psd"] >= rule("pSD.d"), "pSD keep-out under half of pSD.d")
     need(template["edge.activ_side"] >= rule("pSD.c"), "side keep-out under pSD.c, which pSD at the cell side needs")
+    need(template["edge.activ_side"] >= rule("pSD.d"), "side keep-out under pSD.d, which the tap's pSD at its sides needs")
     need(template["wells.nbulay_reach"] >= rule("nmosi.b"), "nBuLay reach under nmosi.b")
     need(template["wells.nwell_side"] >= rule("NW.c") - template["edge.activ_side"], "NWell side overhang under NW.c")
     need(template["wells.nwell_side"] < template["wells.nbulay_reach"] - template["edge.activ_side"],
