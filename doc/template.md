@@ -56,8 +56,10 @@ Each cell keeps its Activ and pSD away from its own edges, so that any two cells
 | Number | Value | Rule | Reason |
 |---|---|---|---|
 | `edge.activ` | 0.105 | Act.b (0.21) | Half of Act.b inside the top and bottom edges, so the Activ of two mirrored rows stays Act.b apart. |
-| `edge.psd` | 0.09 | pSD.d (0.18), pSD.b (0.31) | The P+ tap's pSD stays this far inside the bottom edge, half of pSD.d, so pSD.d holds against the mirrored row's N+ Activ across the VSS rail. At the top edge the PMOS pSD runs to the edge instead and merges with the mirrored row's, because 0.09 on both rows would leave 0.18 between them, under pSD.b. The PMOS rail contact is still placed as if the keep-out held at the top too. |
-| `edge.activ_side` | 0.18 | pSD.c (0.18) | pSD stops at the left and right cell edges, and pSD.c asks 0.18 of pSD around P+ Activ. |
+| `edge.psd` | 0.09 | pSD.d (0.18) | The P+ tap's pSD stays this far inside the bottom edge, half of pSD.d, so pSD.d holds against the mirrored row's N+ Activ across the VSS rail. The PMOS rail contact is placed as if the keep-out held at the top edge too. |
+| `edge.activ_side` | 0.18 | pSD.c (0.18), pSD.d (0.18) | pSD stops at the left and right cell edges, and pSD.c asks 0.18 of pSD around P+ Activ. The tap's pSD reaches its cell sides, and pSD.d asks the same 0.18 of a neighbour's N+ Activ. |
+
+At the top edge pSD does not keep out. Every cell carries pSD along its whole VDD edge, and it merges with the mirrored row's pSD across the rail into one unbroken band. A keep-out of 0.09 on both rows would leave 0.18 between them, under pSD.b (0.31). Where a cell with pSD met one without across the rail, the two would also touch at a corner, which gives pSD.a and pSD.b. Cells with PMOS have pSD from `wells.psd_y` up. Cells without it (the tap, the fill and the endcap) start their band pSD.d1 (0.03) above the N+ tap under the VNW line, at 4.38, which leaves a band 0.66 tall.
 
 Note that the PMOS rail contact Activ ends 0.27 below the top edge, not 0.105 (`edge.psd` plus pSD.c), so a cell with pSD kept off the top edge would still be clean.
 
@@ -104,6 +106,8 @@ A gate contact must keep Cnt.e (0.14) from both strips. With these strip widths 
 
 The technology LEF gives offset 0, and the kit's platform in OpenROAD-flow-scripts makes Metal2 tracks at 0.42. We follow the technology LEF pitch and move the tracks onto the site centres.
 
+Every signal pin runs along a signal track from its net's metal to the nearest Metal2 track, and its end there reaches V1.a/2 + V1.c1 (0.145) past the track, so a router can drop a Via1 with its end enclosure on it. The columns of a cell are 0.255 apart and centred, so they seldom fall on a Metal2 track themselves. Pin metal, like all Metal1 off the full-width lines, keeps half of M1.b (0.09) from the cell sides.
+
 ## Taps and endcaps
 
 | Number | Value | Rule | Reason |
@@ -114,4 +118,4 @@ With `-distance 10`, OpenROAD's tapcell puts a tap every 10 in the top and botto
 
 The bias tap `skb_biastap` is 2 sites wide. It holds a P+ tap under the VPW line and an N+ tap under the VNW line, each an Activ bar of 0.60 by 0.30 with one contact straight up to its line. The P+ tap's pSD spans the whole cell width, so that two taps side by side merge it (pSD.b), and a neighbour's N+ Activ stays `edge.activ_side` (0.18) away from it, which is pSD.d. Above and below the Activ it is grown from pSD.c1 until it meets pSD.a (0.31) and pSD.k (0.25 µm²), which already holds at pSD.c1 (0.03).
 
-The endcap `skb_endcap` is 3 sites wide. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y`, and leaves 0.31 of p-well on each side (half of NW.b, 0.62). Two endcaps back to back then keep NW.b between their walls. A neighbour's NMOS Activ, 0.18 inside its own edge, stays 0.49 from the wall, against 0.39 for nmosi.c. The wall is 0.82 wide. The compiler refuses a wall narrower than NW.a (0.62).
+The endcap `skb_endcap` is 2 sites wide and one-sided. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y`, from 0.70 past its outer (left) side to 0.31 short of its inner side (half of NW.b, 0.62). A neighbour's NMOS Activ, 0.18 inside its own edge, stays 0.49 from the wall, against 0.39 for nmosi.c. The wall is 0.65 wide inside the cell, and the compiler refuses one narrower than NW.a (0.62). The endcap's own nBuLay stops at its outer side, under the wall, and the neighbour's nBuLay ends 0.38 inside the endcap, so no p region over nBuLay is left outside the ring. OpenROAD's tapcell mirrors the endcap at the right end of a row, which puts the wall on the outer side there too. Rows that share a rail must end at the same x, or the walls of the two rows miss each other at the rail.
