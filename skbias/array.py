@@ -158,12 +158,13 @@ def main(argv=None):
     parser.add_argument("--spice", type=Path, default=ROOT / "build" / "spice")
     parser.add_argument("--name", default="skb_array")
     args = parser.parse_args(argv)
+    loaded = templates.load_for_command(kits.DEFAULT_KIT)
+    if loaded is None:
+        return 2
     try:
-        kit = kits.load()
-        template = templates.load(kit)
-        layout, top, text = build(kit, template, args.gds, args.spice, args.cells, args.tap, args.endcap,
-                                  args.fill, args.rows, args.name)
-    except (kits.KitError, templates.TemplateError, ArrayError) as error:
+        layout, top, text = build(*loaded, args.gds, args.spice, args.cells, args.tap, args.endcap, args.fill,
+                                  args.rows, args.name)
+    except ArrayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     options = db.SaveLayoutOptions()

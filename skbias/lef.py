@@ -204,12 +204,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.cells and not args.site:
         parser.error("name a cell, or give --site")
-    try:
-        kit = kits.load(args.kit)
-        template = templates.load(kit)
-    except (kits.KitError, templates.TemplateError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    loaded = templates.load_for_command(args.kit)
+    if loaded is None:
         return 2
+    kit, template = loaded
     args.out.mkdir(parents=True, exist_ok=True)
 
     if args.site:

@@ -1,8 +1,11 @@
 """The library template: one site and one set of numbers for every cell."""
 
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import kit as kits
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "template" / "skbias.toml"
@@ -81,3 +84,13 @@ def check(template, kit):
         need(abs(value / kit.grid - round(value / kit.grid)) < 1e-6, f"{key} = {value} is off the {kit.grid} um grid")
     if failures:
         raise TemplateError(f"{template.path}: " + "; ".join(failures))
+
+
+def load_for_command(kit_name):
+    """Kit and template for a command line: None and a message on stderr where either can't be read."""
+    try:
+        kit = kits.load(kit_name)
+        return kit, load(kit)
+    except (kits.KitError, TemplateError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return None

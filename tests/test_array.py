@@ -4,8 +4,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from skbias import kit as kits
-from skbias import template as templates
 from skbias.array import ArrayError, build, pair_walk
 from skbias.stick.compile import compile_stick
 from skbias.stick.parse import parse
@@ -23,9 +21,7 @@ def test_walk_holds_every_ordered_pair_once(count):
 
 
 @pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    kit = kits.load()
-    template = templates.load(kit)
+def views(tmp_path_factory, kit, template):
     folder = tmp_path_factory.mktemp("views")
     for name in CELLS:
         shapes, _ = compile_stick(parse(ROOT / "cells" / name / f"{name}.stick"), kit, template)

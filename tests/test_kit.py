@@ -9,10 +9,6 @@ from skbias import kit as kits
 from skbias import template as templates
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load()
-
 
 def lef_pitches(path):
     pitches = {}

@@ -4,9 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from skbias import kit as kits
 from skbias import lef
-from skbias import template as templates
 from skbias.stick.compile import compile_stick
 from skbias.stick.parse import parse
 
@@ -14,14 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["skb_inv_1", "skb_nand2_1", "skb_biastap", "skb_endcap", "skb_fill_1"]
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load()
-
-
-@pytest.fixture(scope="module")
-def template(kit):
-    return templates.load(kit)
 
 
 def compile_cell(name, kit, template, folder, keep=lambda text: True):

@@ -5,7 +5,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from skbias import kit as kits
 from skbias import template as templates
 from skbias.stick.compile import compile_stick, nm
 from skbias.stick.parse import StickError, parse
@@ -43,14 +42,6 @@ def edit(text, old, new):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load()
-
-
-@pytest.fixture(scope="module")
-def template(kit):
-    return templates.load(kit)
 
 
 def compiled(text, kit, template, path="case.stick"):

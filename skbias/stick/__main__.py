@@ -16,12 +16,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     parser.add_argument("--kit", default=kits.DEFAULT_KIT)
     args = parser.parse_args(argv)
-    try:
-        kit = kits.load(args.kit)
-        template = templates.load(kit)
-    except (kits.KitError, templates.TemplateError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    loaded = templates.load_for_command(args.kit)
+    if loaded is None:
         return 2
+    kit, template = loaded
     args.out.mkdir(parents=True, exist_ok=True)
     failed = 0
     for path in args.sticks:
