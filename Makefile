@@ -9,7 +9,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/skbias_site.lef
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
-ARRAY := $(BUILD)/gds/skb_array.gds $(BUILD)/spice/skb_array.spice
+ARRAY := $(BUILD)/array/skb_array.gds $(BUILD)/array/skb_array.spice
 SKBIAS := $(wildcard skbias/*.py skbias/stick/*.py) template/skbias.toml
 
 .PHONY: all views venv test pytest signoff commit-views clean
@@ -38,7 +38,7 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(SKBIAS) .venv/.done
 
 # the project's abutment array and its netlist
 $(ARRAY) &: $(GDS) $(SPICE) skbias/array.py
-	$(PYTHON) -m skbias.array --gds $(BUILD)/gds --spice $(BUILD)/spice
+	$(PYTHON) -m skbias.array --gds $(BUILD)/gds --spice $(BUILD)/spice --out $(BUILD)/array
 
 # netlists
 $(BUILD)/spice/%.spice: cells/%/schematic.py skbias/netlist.py .venv-hdl21/.done

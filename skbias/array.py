@@ -157,6 +157,7 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--spice", type=Path, default=ROOT / "build" / "spice")
     parser.add_argument("--name", default="skb_array")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "array")
     args = parser.parse_args(argv)
     loaded = templates.load_for_command(kits.DEFAULT_KIT)
     if loaded is None:
@@ -169,8 +170,9 @@ def main(argv=None):
         return 1
     options = db.SaveLayoutOptions()
     options.select_cell(top.cell_index())
-    layout.write(str(args.gds / f"{args.name}.gds"), options)
-    (args.spice / f"{args.name}.spice").write_text(text)
+    args.out.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.out / f"{args.name}.gds"), options)
+    (args.out / f"{args.name}.spice").write_text(text)
     return 0
 
 
