@@ -24,9 +24,9 @@ class Rules:
 
     def __post_init__(self):
         rule, tpl = self.kit.rule, self.template
-        names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b",
-                 "Act.d", "M1.b", "M1.c", "M1.c1", "NW.a", "NW.b", "NW.c", "NW.e", "nmosi.c", "pSD.a", "pSD.c",
-                 "pSD.c1", "pSD.d1", "pSD.k", "V1.a", "V1.c1"]
+        names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.d",
+                 "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.c", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.k",
+                 "V1.a", "V1.c1"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
         self.site = nm(tpl["site.width"])
@@ -82,6 +82,11 @@ class Rules:
     def psd_band(self):
         """Bottom of the pSD band of cells with no PMOS: pSD.d1 above the N+ tap under the VNW line."""
         return self.track(self.vnw_track) + self.diffusion_half + self["pSD.d1"]
+
+    @property
+    def wall_inset(self):
+        """Endcap wall to its inner side: NW.b/2 from the next wall, nmosi.c from a neighbour's NMOS Activ."""
+        return self.up(max(-(-self["NW.b"] // 2), self["nmosi.c"] - self.activ_side))
 
     @property
     def vpw(self):
@@ -239,7 +244,9 @@ class Compiler:
         # with pSD met one without across the rail the two would touch at a corner.
         bottom = r.psd_y if "pmos" in self.stick.rows else r.psd_band
         s.box("pSD.drawing", 0, bottom, width, height)
-        s.text("Substrate.text", "VPW", width // 2, r.nwell_y - r.pitch // 2)
+        # in an endcap the p-well is the strip beside the wall
+        label_x = width - r.wall_inset // 2 if self.stick.wall else width // 2
+        s.text("Substrate.text", "VPW", label_x, r.nwell_y - r.pitch // 2)
         s.text("NWell.drawing", "VNW", width // 2, r.nwell_y + r.pitch // 2)
 
     def diffusion(self, kind, row):
@@ -470,7 +477,7 @@ class Compiler:
         """NWell from the outer (left) side to NW.b/2 short of the inner side. The p-well band then ends
         inside the wall, with no p region over nBuLay left outside the ring."""
         r = self.rules
-        inset = r.up(max(-(-r["NW.b"] // 2), r["nmosi.c"] - r.activ_side))
+        inset = r.wall_inset
         if self.width - inset < r["NW.a"]:
             self.fail(line, "the cell is too narrow for an NWell wall")
         self.shapes.box("NWell.drawing", -r.nwell_side, 0, self.width - inset, r.nwell_y)
