@@ -12,7 +12,7 @@ Each cell is built from two sources in `cells/NAME/`: an Hdl21 schematic (`schem
 | skb_endcap | NWell wall that closes the isolated p-well band at a row end |
 | skb_fill_1 | rails, bias lines, wells and nBuLay only |
 
-The rest of the plan (the flip-flops, Liberty, the decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
+`skbias/array.py` lays the cells out in four rows as a block would place them (first row flipped, endcaps at both ends, every pair of row cells side by side in both orientations), and the sign-off run judges that array as a block of its own. The rest of the plan (the flip-flops, Liberty, the decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
 
 ## Use
 
