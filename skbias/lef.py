@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kits
+from . import spice
 from . import template as templates
 
 HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
@@ -36,47 +37,11 @@ def um(value):
 
 def read_ports(path, name):
     """[(port, I/O/B)] in the order of the .subckt line, directions from *.PININFO."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise LefError(f"{path}: cannot read: {error.strerror}") from None
-
-    # Cards with their continuations
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-
-    directions, info, ports = {}, False, None
-    for card in cards:
-        words = card.split()
-        if words and words[0].upper() == "*.PININFO":
-            info = True
-            for word in words[1:]:
-                port, _, kind = word.partition(":")
-                if not port or kind not in DIRECTIONS:
-                    raise LefError(f"{path}: '{word}' on the *.PININFO line is no PORT:I, PORT:O or PORT:B")
-                if port in directions:
-                    raise LefError(f"{path}: *.PININFO gives {port} twice")
-                directions[port] = kind
-        elif len(words) > 1 and words[0].upper() == ".SUBCKT" and words[1] == name:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.upper() == "PARAMS:":
-                    break
-                ports.append(word)
-    if ports is None:
-        raise LefError(f"{path}: no .subckt {name}")
-    if not info:
-        raise LefError(f"{path}: no *.PININFO line")
-    if missing := [port for port in ports if port not in directions]:
-        raise LefError(f"{path}: *.PININFO gives no direction for {', '.join(missing)}")
-    if extra := [port for port in directions if port not in ports]:
-        raise LefError(f"{path}: *.PININFO names {', '.join(extra)}, which .subckt {name} lacks")
-    return [(port, directions[port]) for port in ports]
+        netlist = spice.read(path, name)
+    except spice.SpiceError as error:
+        raise LefError(str(error)) from None
+    return [(port, netlist.directions[port]) for port in netlist.ports]
 
 
 def boxes(region, where):

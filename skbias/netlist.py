@@ -7,8 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+from .spice import SUPPLIES, cards
+
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ["VDD", "VSS", "VNW", "VPW"]
 
 
 class NetlistError(Exception):
@@ -29,13 +30,7 @@ def load_module(name):
 
 def flatten(text):
     """One card a line, values without quotes: netgen and Magic read this form."""
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            cards.append(line.strip())
-    return [re.sub(r"(\w+)='([^']*)'", r"\1=\2", card) for card in cards]
+    return [re.sub(r"(\w+)='([^']*)'", r"\1=\2", card) for card in cards(text) if not card.startswith("*")]
 
 
 SIZE = re.compile(r"\b([wl])=(\S+)", re.I)
@@ -70,7 +65,7 @@ def export(name):
     if len(head) != 1:
         raise NetlistError(f"{name}: expected one subcircuit, found {len(head)}")
     ports = head[0].split()[2:]
-    if ports[-4:] != SUPPLIES or any(port in SUPPLIES for port in ports[:-4]):
+    if tuple(ports[-4:]) != SUPPLIES or any(port in SUPPLIES for port in ports[:-4]):
         raise NetlistError(f"{name}: ports {' '.join(ports)} do not end in {' '.join(SUPPLIES)}")
     kinds = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
     directions = {port.name: kinds[port.direction.name] for port in h.elaborate(module).ports.values()}

@@ -7,8 +7,10 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+from .spice import SUPPLIES
+
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ["VDD", "VSS", "VNW", "VPW"]
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
@@ -51,27 +53,6 @@ class Cell:
 
 # netlist reader
 
-def cards(text):
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        elif stripped:
-            joined.append(stripped)
-    return joined
-
-
-def parse_pininfo(path, card):
-    directions = {}
-    for token in card.split()[1:]:
-        port, _, kind = token.rpartition(":")
-        if not port or kind.upper() not in DIRECTIONS:
-            raise VerilogError(f"{path}: bad PININFO entry {token!r}")
-        directions[port] = kind.upper()
-    return directions
-
-
 def parse_device(path, card):
     positional = [token for token in card.split() if "=" not in token]
     if len(positional) < 2:
@@ -85,50 +66,12 @@ def parse_device(path, card):
 
 
 def read_cell(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise VerilogError(f"{path}: cannot read netlist: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise VerilogError(f"{path}: cannot read netlist: not text") from None
-
-    directions = None
-    head = None
-    devices = []
-    closed = False
-    for card in cards(text):
-        word = card.split()[0].lower()
-        if word == "*.pininfo":
-            if directions is not None:
-                raise VerilogError(f"{path}: more than one PININFO line")
-            directions = parse_pininfo(path, card)
-        elif card.startswith("*"):
-            continue
-        elif word == ".subckt":
-            if head is not None:
-                raise VerilogError(f"{path}: more than one .subckt")
-            head = card.split()[1:]
-        elif word == ".ends":
-            closed = True
-        elif word.startswith("x") and head is not None and not closed:
-            devices.append(parse_device(path, card))
-        else:
-            raise VerilogError(f"{path}: unexpected card {card!r}")
-
-    if directions is None:
-        raise VerilogError(f"{path}: no PININFO line")
-    if head is None:
-        raise VerilogError(f"{path}: no .subckt")
-    if not closed:
-        raise VerilogError(f"{path}: .subckt {head[0]} has no .ends")
-    name, ports = head[0], head[1:]
-    if ports[-len(SUPPLIES):] != SUPPLIES or any(port in SUPPLIES for port in ports[:-len(SUPPLIES)]):
-        raise VerilogError(f"{path}: ports {' '.join(ports)} do not end in {' '.join(SUPPLIES)}")
-    missing = [port for port in ports if port not in directions]
-    if missing:
-        raise VerilogError(f"{path}: ports {' '.join(missing)} have no PININFO direction")
-    return Cell(name, path, ports, directions, devices)
+        netlist = spice.read(path)
+    except spice.SpiceError as error:
+        raise VerilogError(str(error)) from None
+    devices = [parse_device(netlist.path, card) for card in netlist.devices]
+    return Cell(netlist.name, netlist.path, netlist.ports, netlist.directions, devices)
 
 
 # networks

@@ -118,7 +118,7 @@ def test_missing_pininfo(tmp_path):
     path = tmp_path / "inv.spice"
     path.write_text(".subckt inv A Y VDD VSS VNW VPW\n"
                     f"XMP0 Y A VDD VNW {PMOS_MODEL}\nXMN0 Y A VSS VPW {NMOS_MODEL}\n.ends inv\n")
-    with pytest.raises(verilog.VerilogError, match=re.escape(f"{path}: no PININFO line")):
+    with pytest.raises(verilog.VerilogError, match=re.escape(f"{path}: no *.PININFO line")):
         verilog.generate("inv", tmp_path)
 
 
