@@ -194,8 +194,9 @@ are those of the skbias architecture unless another document is given.
        bias range and at a fast corner. The extracted shiftreg8 is
        simulated to show that it shifts correctly.
      - A specification row and a shift bench on the block, when built.
-     - Not built yet, pending as ``todo:spec:decpff_race_margin`` and
-       ``todo:bench:shiftreg8_shift``.
+     - The locked specification now holds the row decpff_race_margin with
+       the fast corner ff. Not built yet, pending as
+       ``skbias:spec:decpff_race_margin`` and ``todo:bench:shiftreg8_shift``.
    * - 14
      - The locked specification holds only the path-balance row. The
        capture margin at ss at the worst body bias and the well current at
@@ -204,14 +205,14 @@ are those of the skbias architecture unless another document is given.
        reverse bias, or a bias range whose forward end draws too much well
        current, could still end in SIGNOFF PASS.
      - serious
-     - The project cannot change the locked table, so both rows are
-       written into its sign-off configuration. The capture margin at ss is
-       the least over both clock edges, both data values and the whole bias
-       range, and it must stay above zero. The well current at the forward
-       end at ss must not exceed the off-current of the cell.
+     - Both rows are now in the locked specification: the capture margin
+       at ss, the least over both clock edges, both data values and the
+       whole bias range, at least 10 ps, and the well current at the
+       forward end at ss at most the off-current of the cell. The
+       project's own copies of the two rows were dropped.
      - The two rows in the sign-off run, fed by the bias study and the
        flip-flop benches.
-     - Rows written. Pending until the bias study and the flip-flop exist.
+     - Pending until the bias study and the flip-flop exist.
    * - 15
      - The constraint check asks only whether the cell captures. Late data
        inside the window pushes Q out, so the check can accept a set-up at
