@@ -12,9 +12,12 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 ARRAY := $(BUILD)/array/skb_array.gds $(BUILD)/array/skb_array.spice
 SKBIAS := $(wildcard skbias/*.py skbias/stick/*.py) template/skbias.toml
 
-.PHONY: all views venv test pytest signoff commit-views clean
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
 
-all: views $(BUILD)/doc/skb_inv_1.png
+.PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-kit
+
+all: views decks $(BUILD)/doc/skb_inv_1.png
 
 views: $(GDS) $(SPICE) $(LEF) $(VERILOG) $(ARRAY)
 
@@ -55,6 +58,19 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice skbias/lef.py
 $(BUILD)/verilog/%.v: $(BUILD)/spice/%.spice skbias/verilog.py .venv/.done
 	$(PYTHON) -m skbias.verilog $* --spice $(BUILD)/spice --out $(BUILD)/verilog
 
+# isolation decks: the abutment array must be clean; on the kit's library a finding is allowed, a rule
+# that cannot run is not
+decks: decks-array decks-kit
+
+decks-array: $(ARRAY) $(DECKS) decks/libraries/skbias.toml
+	$(PYTHON) -m skbias.check $(BUILD)/array/skb_array.gds --library decks/libraries/skbias.toml \
+		--out $(BUILD)/check/skb_array
+
+decks-kit: $(DECKS) decks/libraries/sg13g2_stdcell.toml .venv/.done
+	$(PYTHON) -m skbias.check $(KIT_GDS) --library decks/libraries/sg13g2_stdcell.toml \
+		--out $(BUILD)/check/sg13g2_stdcell || [ $$? -eq 1 ]
+	$(PYTHON) doc/decks_kit.py $(KIT_GDS) $(BUILD)/check/sg13g2_stdcell/summary.json doc/decks_kit.md
+
 $(BUILD)/doc/skb_inv_1.png: $(BUILD)/gds/skb_inv_1.gds doc/picture.py
 	mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $< $@
@@ -67,7 +83,7 @@ commit-views: views
 	cp $(BUILD)/doc/skb_inv_1.png doc/
 
 # tests and sign-off
-test: pytest signoff
+test: pytest decks signoff
 
 pytest: views
 	$(PYTHON) -m pytest tests -q

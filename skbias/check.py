@@ -215,6 +215,9 @@ def merge(outcomes, folder):
                 copy.add_value(value)
     merged.save(str(folder / "findings.lyrdb"))
     (folder / "findings.txt").write_text("".join(line + "\n" for line in table(outcomes)))
+    record = [{"rule": outcome.rule, "status": outcome.status, "error": outcome.error, "counts": outcome.counts,
+               "findings": [vars(finding) for finding in outcome.findings]} for outcome in outcomes]
+    (folder / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 def table(outcomes):
@@ -274,6 +277,11 @@ def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout",
     return outcomes
 
 
+def exit_status(outcomes):
+    """2 where any rule could not run, else 1 where any found something."""
+    return max((outcome.status for outcome in outcomes), default=2)
+
+
 def parse_rules(text):
     rules = [rule.strip() for rule in text.split(",") if rule.strip()]
     unknown = [rule for rule in rules if rule not in RULES]
@@ -304,7 +312,7 @@ def main(argv=None):
         return 2
     for line in table(outcomes)[1:]:
         print(line)
-    return max(outcome.status for outcome in outcomes)
+    return exit_status(outcomes)
 
 
 if __name__ == "__main__":
