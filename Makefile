@@ -10,7 +10,7 @@ SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/skbias_site.lef
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 ARRAY := $(BUILD)/array/skb_array.gds $(BUILD)/array/skb_array.spice
-SKBIAS := $(wildcard skbias/*.py skbias/stick/*.py) template/skbias.toml
+SKBIAS := skbias/kit.py skbias/template.py $(wildcard skbias/stick/*.py) template/skbias.toml
 
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
@@ -48,7 +48,7 @@ $(BUILD)/spice/%.spice: cells/%/schematic.py skbias/netlist.py .venv-hdl21/.done
 	$(HDL21_PYTHON) -m skbias.netlist $* --out $(BUILD)/spice
 
 # abstracts
-$(BUILD)/lef/skbias_site.lef: $(SKBIAS) .venv/.done
+$(BUILD)/lef/skbias_site.lef: $(SKBIAS) skbias/lef.py .venv/.done
 	$(PYTHON) -m skbias.lef --site --out $(BUILD)/lef
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice skbias/lef.py
