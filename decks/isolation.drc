@@ -99,10 +99,16 @@ class Wells
     netter.connect(psd_fet, psd_ntap)
     netter.connect(psd_ntap, ntap)
     below = cont
+    # each layer read once: two reads of one layer are two layers to the netter, and never connect
     SETUP.fetch('stack').each do |via, metal|
       @metals[metal] = get.(metal)
-      netter.connect(get.(via), @metals[metal]) if via
-      netter.connect(below, via ? get.(via) : @metals[metal])
+      if via
+        cut = get.(via)
+        netter.connect(below, cut)
+        netter.connect(cut, @metals[metal])
+      else
+        netter.connect(below, @metals[metal])
+      end
       below = @metals[metal]
     end
     netter.netlist

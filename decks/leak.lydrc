@@ -16,7 +16,7 @@ RULE = 'leak'
 each_cell do |wells|
   substrate = {}
   wells.pwell_sub.data.each do |polygon|
-    net = wells.net_of(wells.pwell, polygon)
+    net = wells.net_of(wells.pwell_sub, polygon)
     (substrate[net] ||= RBA::Region.new).insert(polygon) if net
   end
 

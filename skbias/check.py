@@ -267,6 +267,8 @@ def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout",
     program = shutil.which(klayout)
     if program is None:
         raise CheckError(f"KLayout ({klayout}) is not installed")
+    program = str(Path(program).resolve())
+    decks = Path(decks).resolve()
     out = Path(out) if out else ROOT / "build" / "check" / Path(gds).stem
     outcomes = []
     for rule in rules:

@@ -118,4 +118,4 @@ With `-distance 10`, OpenROAD's tapcell puts a tap every 10 in the top and botto
 
 The bias tap `skb_biastap` is 2 sites wide. It holds a P+ tap under the VPW line and an N+ tap under the VNW line, each an Activ bar of 0.60 by 0.30 with one contact straight up to its line. The P+ tap's pSD spans the whole cell width, so that two taps side by side merge it (pSD.b), and a neighbour's N+ Activ stays `edge.activ_side` (0.18) away from it, which is pSD.d. Above and below the Activ it is grown from pSD.c1 until it meets pSD.a (0.31) and pSD.k (0.25 µm²), which already holds at pSD.c1 (0.03).
 
-The endcap `skb_endcap` is 2 sites wide and one-sided. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y`, from 0.70 past its outer (left) side to 0.31 short of its inner side (half of NW.b, 0.62). A neighbour's NMOS Activ, 0.18 inside its own edge, stays 0.49 from the wall, against 0.39 for nmosi.c. The wall is 0.65 wide inside the cell, and the compiler refuses one narrower than NW.a (0.62). The endcap's own nBuLay stops at its outer side, under the wall, and the neighbour's nBuLay ends 0.38 inside the endcap, so no p region over nBuLay is left outside the ring. OpenROAD's tapcell mirrors the endcap at the right end of a row, which puts the wall on the outer side there too. Rows that share a rail must end at the same x, or the walls of the two rows miss each other at the rail.
+The endcap `skb_endcap` is 2 sites wide and one-sided. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y`, from 0.70 past its outer (left) side to 0.31 short of its inner side (half of NW.b, 0.62). A neighbour's NMOS Activ, 0.18 inside its own edge, stays 0.49 from the wall, against 0.39 for nmosi.c. The wall is 0.65 wide inside the cell, and the compiler refuses one narrower than NW.a (0.62). The endcap's own nBuLay stops at its outer side, under the wall, and the neighbour's nBuLay reaches 0.10 past that side, still under the wall. NWell over nBuLay is therefore 0.75 wide beside the band, and no p region over nBuLay is left outside the ring. OpenROAD's tapcell mirrors the endcap at the right end of a row, which puts the wall on the outer side there too. Rows that share a rail must end at the same x, or the walls of the two rows miss each other at the rail.
