@@ -50,34 +50,25 @@ def read_cells(gds_dir, names):
     return layout
 
 
-def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=4, name="skb_array"):
-    if rows < 2 or rows % 2:
-        raise ArrayError("the array needs an even number of rows, two at least")
-    layout = read_cells(gds_dir, [*row_cells, tap, endcap, fill])
-    dbu = layout.dbu
-    height = round(template.height / dbu)
-    distance = round(template["taps.distance"] / dbu)
-    width = {cell: layout.cell(cell).bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
-             for cell in [*row_cells, tap, endcap, fill]}
-    top = layout.create_cell(name)
-    walk = pair_walk([(cell, mirrored) for cell, mirrored in product(row_cells, (False, True))])
-    instances = []
+def cell_widths(layout, kit, names):
+    boundary = layout.layer(*kit.layer("prBoundary.boundary"))
+    return {name: layout.cell(name).bbox_per_layer(boundary).width() for name in names}
 
-    lines = []
-    for row in range(rows):
-        shift = (row * 3) % (len(walk) - 1)
-        sequence = walk[shift:-1] + walk[:shift] + [walk[shift]]
-        placed = [(endcap, False)]
-        since_tap = 0
-        for cell, mirrored in sequence:
-            if cell == tap:
-                since_tap = 0
-            elif since_tap + width[cell] > distance:
-                placed.append((tap, False))
-                since_tap = 0
-            placed.append((cell, mirrored))
-            since_tap += width[cell]
-        lines.append(placed)
+
+def place(layout, top, kit, template, rows, endcap, fill):
+    """Places rows of (cell, mirrored) into top from the bottom up and returns the cell of every instance in
+    the order placed. Each row gets an endcap at both ends and fill up to the longest row; rows alternate
+    MX and R0, so the first row is flipped."""
+    if len(rows) < 2 or len(rows) % 2:
+        raise ArrayError("the array needs an even number of rows, two at least")
+    names = {endcap, fill} | {cell for row in rows for cell, _ in row}
+    missing = sorted(name for name in names if layout.cell(name) is None)
+    if missing:
+        raise ArrayError(f"no cell {', '.join(missing)} to place")
+    height = round(template.height / layout.dbu)
+    width = cell_widths(layout, kit, names)
+    lines = [[(endcap, False), *row] for row in rows]
+    instances = []
 
     # rows of a band must end together, or the two endcap walls miss each other at the shared rail
     longest = max(sum(width[cell] for cell, _ in placed) for placed in lines)
@@ -103,7 +94,36 @@ def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=
             top.insert(db.CellInstArray(layout.cell(cell).cell_index(), trans))
             instances.append(cell)
             x += width[cell]
+    return instances
 
+
+def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=4, name="skb_array"):
+    if rows < 2 or rows % 2:
+        raise ArrayError("the array needs an even number of rows, two at least")
+    layout = read_cells(gds_dir, [*row_cells, tap, endcap, fill])
+    height = round(template.height / layout.dbu)
+    distance = round(template["taps.distance"] / layout.dbu)
+    width = cell_widths(layout, kit, [*row_cells, tap])
+    top = layout.create_cell(name)
+    walk = pair_walk([(cell, mirrored) for cell, mirrored in product(row_cells, (False, True))])
+
+    lines = []
+    for row in range(rows):
+        shift = (row * 3) % (len(walk) - 1)
+        sequence = walk[shift:-1] + walk[:shift] + [walk[shift]]
+        placed = []
+        since_tap = 0
+        for cell, mirrored in sequence:
+            if cell == tap:
+                since_tap = 0
+            elif since_tap + width[cell] > distance:
+                placed.append((tap, False))
+                since_tap = 0
+            placed.append((cell, mirrored))
+            since_tap += width[cell]
+        lines.append(placed)
+
+    instances = place(layout, top, kit, template, lines, endcap, fill)
     label_rails(layout, top, kit, template, rows, height)
     return layout, top, netlist(name, instances, spice_dir)
 
