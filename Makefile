@@ -17,7 +17,9 @@ DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
 
 .PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-kit
 
-all: views decks $(BUILD)/doc/skb_inv_1.png
+DECK_PICTURES := $(BUILD)/doc/decks_tie.png $(BUILD)/doc/decks_ring.png $(BUILD)/doc/decks_leak.png
+
+all: views decks $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES)
 
 views: $(GDS) $(SPICE) $(LEF) $(VERILOG) $(ARRAY)
 
@@ -71,16 +73,21 @@ decks-kit: $(DECKS) decks/libraries/sg13g2_stdcell.toml .venv/.done
 		--out $(BUILD)/check/sg13g2_stdcell || [ $$? -eq 1 ]
 	$(PYTHON) doc/decks_kit.py $(KIT_GDS) $(BUILD)/check/sg13g2_stdcell/summary.json doc/decks_kit.md
 
+# one finding of each deck, drawn over its case
+$(DECK_PICTURES) &: $(DECKS) doc/decks_picture.py doc/picture.py $(wildcard tests/cases/*.py) $(SKBIAS) .venv/.done
+	mkdir -p $(BUILD)/doc
+	$(PYTHON) doc/decks_picture.py $(BUILD)/doc
+
 $(BUILD)/doc/skb_inv_1.png: $(BUILD)/gds/skb_inv_1.gds doc/picture.py
 	mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $< $@
 
 # copy rebuilt views over the committed ones after a deliberate change
-commit-views: views
+commit-views: views $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES)
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
-	cp $(BUILD)/doc/skb_inv_1.png doc/
+	cp $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES) doc/
 
 # tests and sign-off
 test: pytest decks signoff

@@ -8,9 +8,9 @@ and mode changes, or budgets. They worked concrete cases through the plan
 with the kit's rule values and models, and the plan was corrected after the
 review. A fault that more than one reviewer found is listed once, as rows 1
 to 12. Rows 13 to 16 come from a second reading of the plan and of the
-specification, in which nothing was simulated. The parts they touch are not
-built yet, so each of them stands in the pending list, and its rule is
-stated here for the part that will carry it. Sections named in the table
+specification, in which nothing was simulated. Where the part that a row
+touches is not built yet, the row stands in the pending list, and its rule
+is stated here for the part that will carry it. Sections named in the table
 are those of the skbias architecture unless another document is given.
 
 .. list-table:: Failing cases found in the plan
@@ -48,10 +48,12 @@ are those of the skbias architecture unless another document is given.
      - The decks run on an abutment array that the project lays out under
        the floorplan rule, with the first row flipped, an even number of
        rows and endcaps at both row ends (section Rules).
-     - The decks on the project's array in CI, added with the decks.
-     - The array is built (``skbias/array.py``) and passes the sign-off DRC
-       and LVS as a block. The decks are not built yet and stand in the
-       pending list.
+     - ``make decks-array`` in CI: tie, ring and leak on the project's
+       array, which must exit 0. The cases ``two_rows``, ``four_rows`` and
+       ``six_rows`` of ``tests/cases/clean.py`` do the same on arrays of
+       other shapes.
+     - Covered in CI. The array also passes the sign-off DRC and LVS as a
+       block.
    * - 3
      - Written with ``clocked_on : "CLK"`` and ``clocked_on_also : "!CLK"``,
        the dual-edge flip-flop reads as a master-slave flip-flop. When D
@@ -117,7 +119,10 @@ are those of the skbias architecture unless another document is given.
        (sections Rules and Routed block).
      - A case with the straps removed, which must fail, and the planted
        fault of the same name.
-     - Not built yet.
+     - The block is not built yet. The tie rule already asks for a
+       top-level pin where the library file sets ``bias_pins``, and the
+       case ``band_without_top_pin`` of ``tests/cases/tie.py`` must give
+       one finding for the band whose top-level VPW labels are removed.
    * - 8
      - The decks are expected to find things on sg13g2_stdcell, so CI
        accepts a non-zero exit there, and a time-out or a wrong LEF path
@@ -131,7 +136,14 @@ are those of the skbias architecture unless another document is given.
        Rules).
      - Cases with an empty GDS, a LEF with no pins and a LEF with no pin
        directions.
-     - Not built yet.
+     - For tie, ring and leak: the cases ``empty_top_cell`` and ``no_cell``
+       and the tests of a missing GDS, a garbled library file, the kit
+       nokit, an unknown top cell, KLayout missing, a deck with a Ruby
+       error, a time-out, a misread nBuLay layer and a garbled count file
+       in ``tests/test_check.py``, each of which must give exit 2. The
+       library files state ``isolated_wells`` and ``bias_pins``. The LEF
+       cases come with the access and lefpin decks, which are not built
+       yet.
    * - 9
      - At 125 C on the ss models, 0.4 V of forward body bias gives 6.4 nA of
        junction current in a 1 um NMOS against 176 pA of channel
@@ -235,8 +247,12 @@ are those of the skbias architecture unless another document is given.
      - The ring rule requires nBuLay under the whole enclosed p-well,
        overlapping the surrounding NWell with no gap. The leak rule treats
        the substrate as a rail even when it carries no label.
-     - A case with a gap in nBuLay, added with the decks.
-     - Not built yet, pending as ``todo:case:ring_nbulay_gap``.
+     - The cases ``nbulay_gap_open``, ``nbulay_gap_open_inner_row`` and
+       ``nbulay_gap_closed`` of ``tests/cases/ring.py``: five fill cells
+       without nBuLay leave a gap of 0.28 um that ring and leak must each
+       report once, four leave none.
+     - Covered in CI. The ring finding's uncovered area is compared with a
+       hand calculation (0.388 um2) in the same test.
 
 Two points that look like faults are not, as the first review found. The
 two balanced paths of the flip-flop move apart by only about 3 % from tt to

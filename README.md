@@ -12,16 +12,24 @@ Each cell is built from two sources in `cells/NAME/`: an Hdl21 schematic (`schem
 | skb_endcap | NWell wall that closes the isolated p-well band at a row end |
 | skb_fill_1 | rails, bias lines, wells and nBuLay only |
 
-`skbias/array.py` lays the cells out in four rows as a block would place them (first row flipped, endcaps at both ends, every pair of row cells side by side in both orientations), and the sign-off run judges that array as a block of its own. The rest of the plan (the flip-flops, Liberty, the decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
+`skbias/array.py` lays the cells out in four rows as a block would place them (first row flipped, endcaps at both ends, every pair of row cells side by side in both orientations), and the sign-off run judges that array as a block of its own.
+
+Three KLayout decks in `decks/` guard the isolated p-well: tie (every p-well and NWell over nBuLay reaches its bias net through a tap), ring (NWell and nBuLay close every p-well) and leak (no bias net touches a rail or the substrate). They run on the abutment array, which must be clean, and on the kit's sg13g2_stdcell:
+
+    python -m skbias.check build/array/skb_array.gds --library decks/libraries/skbias.toml
+
+The command exits 0 when clean, 1 on findings and 2 when a rule could not run. `doc/decks.md` explains the rules and `doc/decks_kit.md` reports the run on the kit's library.
+
+The rest of the plan (the flip-flops, Liberty, the access and lefpin decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
 
 ## Use
 
 On a fresh machine, from the repository's root:
 
-    make          # builds the venvs, the layouts and every view, and the picture in build/doc
-    make test     # runs the tests and the sign-off run
+    make          # builds the venvs, the layouts and every view, runs the decks, and draws the picture in build/doc
+    make test     # runs the tests, the decks and the sign-off run
 
-`make commit-views` copies rebuilt views over the committed ones after a deliberate change. The design notes are in `doc/`: the template numbers in `doc/template.md`, the stick format in `doc/stick.md`, the review of the plan in `doc/design_review.rst` and the CI budget in `doc/budget.md`.
+`make commit-views` copies rebuilt views over the committed ones after a deliberate change. The design notes are in `doc/`: the template numbers in `doc/template.md`, the stick format in `doc/stick.md`, the decks in `doc/decks.md`, the review of the plan in `doc/design_review.rst` and the CI budget in `doc/budget.md`.
 
 ## Tools
 
