@@ -30,8 +30,8 @@ each_cell do |wells|
     over = region & wells.nbulay.data
     gaps = narrow_gaps.data & region
     opening = gaps.is_empty? ? '' : " through an NWell gap at #{where(gaps.bbox)}"
-    finding(wells.name, "p-well over nBuLay at #{where(over.bbox)} is not enclosed by NWell#{opening}, " \
-                        'so it is open to the substrate', over, gaps)
+    finding(wells.name, "p-well over nBuLay at #{where(over.bbox)} is not enclosed by NWell and opens to the " \
+                        "substrate#{opening}", over, gaps)
   end
 
   # holes over nBuLay: nBuLay under all of the hole, and a full ring of NWell over nBuLay
