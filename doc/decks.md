@@ -105,4 +105,4 @@ The pictures are drawn by `doc/decks_picture.py` from these three cases, with th
 
 ## Run time
 
-The three decks took 7.7 s on the abutment array, against 22.5 s for the kit's DRC (its main deck, `run_drc.py` with one part) on the same array, a ratio of 0.34. Both ran held to one core with `taskset` on this machine, on the array of commit 8e08b14. The kit's DRC found only its density rules there, which fail on any small layout without fill.
+The three decks took 8.8 s on the abutment array, against 25.5 s for the kit's DRC (its main deck, `run_drc.py --mp=1`) on the same array, a ratio of 0.34. Both ran on this machine at commit e8ec503, one after the other, each held to one core with `taskset`. The kit's DRC found only its density rules there, which fail on any small layout without fill.
