@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
 from cases import leak, ring, tie  # noqa: E402
 from cases.arrays import LIBRARY, Cells  # noqa: E402
-from picture import layer_properties  # noqa: E402
+from picture import open_view  # noqa: E402
 from skbias import kit as kits  # noqa: E402
 from skbias import template as templates  # noqa: E402
 from skbias.check import check  # noqa: E402
@@ -67,14 +67,7 @@ def finding_shapes(folder, rule):
 
 
 def render(gds, shapes, window, png):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#000000")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), False)
-    view.load_layer_props(str(layer_properties()), 0, False)
-    view.remove_unused_layers()
-    view.max_hier()
+    view = open_view(gds, texts=False)
 
     # the finding drawn as white outlines over the layout
     markers = []

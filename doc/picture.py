@@ -23,11 +23,12 @@ def layer_properties():
     return path
 
 
-def render(gds, png):
+def open_view(gds, texts=True):
+    """A view of a GDS in the kit's layer colours on black, every level shown."""
     view = lay.LayoutView()
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if texts else "false")
     view.set_config("text-lazy-rendering", "false")
     view.set_config("text-color", "#ffffff")
     view.set_config("text-font", "2")
@@ -36,6 +37,11 @@ def render(gds, png):
     view.load_layer_props(str(layer_properties()), 0, False)
     view.remove_unused_layers()
     view.max_hier()
+    return view
+
+
+def render(gds, png):
+    view = open_view(gds)
 
     # prBoundary drawn wider than the kit's one pixel
     layers = view.begin_layers()
