@@ -7,11 +7,11 @@ CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 la
 | tool install and venvs | two venvs from PyPI | 3 min | 3 min | 35 s | 36 s |
 | stick compile, LEF, netlists | 5 cells, their views and the abutment array | 1 min | 1 min | 10 s | 9 s |
 | extraction | one per cell, and the array | 1 min | 1 min | 2 s | 10 s |
-| characterisation, 2 corners, 5 by 5 tables | about 3,000 ngspice runs | 6 min | 20 min | not built | not built |
+| characterisation, 3 corners, 5 by 5 delay and 3 by 3 constraint tables | about 6,000 transients | 5 min | 17 min | not built | not built |
 | routed block | one OpenROAD run | 3 min | 5 min | not built | not built |
 | decks and their tests | 183 tests, 56 of them for the decks, with 25 cases that run up to three decks each; the decks on the array and on sg13g2_stdcell | 3 min | 5 min | pytest 134 s | pytest 111 s |
 | sign-off run, faults and benches included | whole run, three faults, no benches yet | 12 min | 25 min | see below | see below |
-| total | | 29 min | 60 min | 3 min 54 s | 3 min 46 s |
+| total | | 28 min | 57 min | 3 min 54 s | 3 min 46 s |
 
 The deck runs on the array and on the kit's library and the sign-off run are printed together by `.ci/run`, as 189 s with pytest on 8 cores and 181 s on 2, so they took about 55 s and 70 s. Within the sign-off run the longest checks were the kit's DRC on the six layouts (8 s on 8 cores, 22 s on 2), the abutment array of the sign-off command (9 s and 21 s) and the three planted faults (10 s and 17 s). Each fault rebuilds only what its patch touches and runs one deck on the array.
 
