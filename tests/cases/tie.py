@@ -43,20 +43,22 @@ def tap_contact_gone(cells):
     return expect(array, findings={"tie": 1}, where={"tie": array.band(0)}, says={"tie": "reaches no VPW"})
 
 
-def wide_tap_contacts_gone(cells):
+def wide_tap_in_band(cells, keep):
+    """The 4-site tap, with only some of its VPW contacts kept, as the one tap of band 0."""
     array = cells.array()
-    name, count = without_vpw_contacts(array, WIDE_TAP, 0)
+    name, count = without_vpw_contacts(array, WIDE_TAP, keep)
     assert count > 1
     array.place(substitute(ONE_TAP, {0}, TAP, name))
+    return array
+
+
+def wide_tap_contacts_gone(cells):
+    array = wide_tap_in_band(cells, 0)
     return expect(array, findings={"tie": 1}, where={"tie": array.band(0)}, says={"tie": "reaches no VPW"})
 
 
 def wide_tap_one_contact_left(cells):
-    array = cells.array()
-    name, count = without_vpw_contacts(array, WIDE_TAP, 1)
-    assert count > 1
-    array.place(substitute(ONE_TAP, {0}, TAP, name))
-    return expect(array, findings={"tie": 0})
+    return expect(wide_tap_in_band(cells, 1), findings={"tie": 0})
 
 
 # both bands tapped in both rows
