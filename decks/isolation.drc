@@ -1,11 +1,8 @@
-# Shared by the tie, ring and leak decks: the kit's layers, its LVS derivations of wells and taps,
-# and the connectivity of its LVS, evaluated flat on one top cell at a time.
-#
-# Variables (-rd): input (GDS), setup (JSON written by skbias.check: layers, rule values, library),
-# report (marker database to write), judged (counts to write last), top (optional cell).
+# Wells, taps and nets of each top cell as the kit's LVS derives them, shared by tie, ring and leak
 
 require 'json'
 
+# kit layers, rule values and the library file, as skbias.check writes them
 SETUP = JSON.parse(File.read($setup))
 LIBRARY = SETUP.fetch('library')
 PWELL_BIAS = LIBRARY.fetch('pwell_bias')

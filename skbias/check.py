@@ -1,7 +1,4 @@
-"""Runs the isolation decks in batch KLayout on a GDS and gathers their findings.
-
-Exit status 0: every rule ran and found nothing. 1: a rule found something. 2: a rule could not run.
-"""
+"""Runs the isolation decks in batch KLayout on a GDS and gathers their findings."""
 
 import argparse
 import json
