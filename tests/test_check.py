@@ -10,8 +10,11 @@ from skbias.check import CheckError, Outcome, check, exit_status, read_findings,
 from cases import CASES, clean
 from cases.arrays import LIBRARY, Cells
 
-# cases the decks get wrong: name and what goes wrong
-MISSES = {}
+# cases the decks get wrong: name and what goes wrong, each listed in signoff/pending too
+MISSES = {
+    "fill_band_open": "ring judges only a p-well that holds Activ over nBuLay, so an open band of fill cells alone "
+                      "is not reported (todo:case:ring_fill_band_open)",
+}
 
 
 def params(makers):
@@ -221,3 +224,10 @@ def test_library_file(tmp_path, text, error):
     else:
         with pytest.raises(CheckError, match=error):
             read_library(path)
+
+
+def test_misses_are_pending():
+    pending = (driver.ROOT / "signoff" / "pending").read_text()
+    for reason in MISSES.values():
+        key = re.search(r"todo:\S+?(?=\))", reason)
+        assert key and key[0] in pending, reason

@@ -122,5 +122,17 @@ def nbulay_gap_open_inner_row(cells):
     return nbulay_gap_open(cells, 2)
 
 
+def fill_band_open(cells):
+    """Band 1 holds fill only, no Activ at all, and one of its endcap walls is removed. The p-well still lies
+    over nBuLay and is open to the substrate, which the ring rule asks to be reported."""
+    array = cells.array()
+    variant = array.variant(ENDCAP, "skb_endcap_open")
+    array.cut(variant, "NWell.drawing", wall_box(array))
+    array.place([ROWS[0], ROWS[1], [FILL] * 4, [FILL] * 4])
+    array.swap(2, 0, variant.name)
+    band = array.band(1)
+    return expect(array, findings={"ring": 1}, where={"ring": band}, says={"ring": "not enclosed by NWell"})
+
+
 CASES = [wall_removed, wall_gap, ring_exactly_nmosi_d, ring_one_step_short, nbulay_gap_closed, nbulay_gap_open,
-         nbulay_gap_open_inner_row]
+         nbulay_gap_open_inner_row, fill_band_open]

@@ -87,7 +87,9 @@ A finding marks the well and names what it reaches. Here is the case `untied_ban
 
 ## ring
 
-ring looks at two things. First, a p-well polygon that holds Activ over nBuLay (the kit's Iso-PWell-Activ) but is not a hole in NWell is open to the substrate. The finding marks that p-well over nBuLay, and where the opening is a gap in NWell narrower than twice NW.b it marks the gap as well. Second, for every hole over nBuLay, nBuLay must lie under all of the hole, and NWell and nBuLay together must cover a ring of nmosi.d around it. A hole in the nBuLay sheet under a run of cells joins the p-well to the substrate even though NWell closes the ring, which the kit's nmosi.b and nmosi.d rules do not see (design review, case 16). That finding marks the uncovered part of the hole and the thin part of the ring, and gives the uncovered area. Here is the case `wall_gap` of `tests/cases/ring.py`, where a 0.5 um cut runs across the NWell wall of one endcap:
+ring looks at two things. First, a p-well polygon that holds Activ over nBuLay (the kit's Iso-PWell-Activ) but is not a hole in NWell is open to the substrate. The finding marks that p-well over nBuLay, and where the opening is a gap in NWell narrower than twice NW.b it marks the gap as well. Second, for every hole over nBuLay, nBuLay must lie under all of the hole, and NWell and nBuLay together must cover a ring of nmosi.d around it. A hole in the nBuLay sheet under a run of cells joins the p-well to the substrate even though NWell closes the ring, which the kit's nmosi.b and nmosi.d rules do not see (design review, case 16). An open p-well with no Activ over nBuLay, such as a band of fill cells alone, is not reported yet. It is the listed miss `todo:case:ring_fill_band_open`, because nBuLay that reaches past the outer edge of its NWell ring also lies under p-well outside any hole, and telling the two apart needs more than the Activ test we use now.
+
+That finding marks the uncovered part of the hole and the thin part of the ring, and gives the uncovered area. Here is the case `wall_gap` of `tests/cases/ring.py`, where a 0.5 um cut runs across the NWell wall of one endcap:
 
     ring   case     3.225  15.120  p-well over nBuLay at (-0.100, 12.600)-(6.550, 17.640) is not enclosed by NWell and opens to the substrate through an NWell gap at (-0.700, 13.610)-(0.650, 14.110)
 
