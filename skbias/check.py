@@ -116,7 +116,8 @@ def setup(kit, library):
             "rules": {name: kit.rule(name) for name in RULE_VALUES}, "library": library}
 
 
-def top_cells(gds):
+def read_gds(gds, top=None):
+    """The layout, refused where it has no cell or lacks the cell to judge."""
     gds = Path(gds)
     if not gds.is_file():
         raise CheckError(f"{gds} does not exist")
@@ -125,10 +126,11 @@ def top_cells(gds):
         layout.read(str(gds))
     except RuntimeError as error:
         raise CheckError(f"cannot read {gds}: {error}") from None
-    names = sorted(cell.name for cell in layout.top_cells())
-    if not names:
+    if not list(layout.top_cells()):
         raise CheckError(f"{gds} holds no cell")
-    return names
+    if top and layout.cell(top) is None:
+        raise CheckError(f"{gds} holds no cell {top}")
+    return layout
 
 
 def run_deck(rule, gds, top, settings, folder, klayout, decks, timeout):
@@ -163,6 +165,10 @@ def run_deck(rule, gds, top, settings, folder, klayout, decks, timeout):
         outcome.counts = dict(json.loads(judged.read_text())["counts"])
     except (ValueError, KeyError, TypeError):
         outcome.error = f"{judged} is garbled"
+        return outcome
+    if not all(isinstance(count, int) and not isinstance(count, bool) and count >= 0
+               for count in outcome.counts.values()):
+        outcome.error = f"{judged} is garbled: a count that is no whole number"
         return outcome
     try:
         outcome.findings = read_findings(report, rule)
@@ -255,12 +261,7 @@ def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout",
         settings = setup(kit, library)
     except kits.KitError as error:
         raise CheckError(str(error)) from None
-    cells = top_cells(gds)
-    if top and top not in cells:
-        layout = db.Layout()
-        layout.read(str(gds))
-        if layout.cell(top) is None:
-            raise CheckError(f"{gds} holds no cell {top}")
+    read_gds(gds, top)
     program = shutil.which(klayout)
     if program is None:
         raise CheckError(f"KLayout ({klayout}) is not installed")

@@ -161,7 +161,8 @@ def test_nbulay_misread(clean_gds, tmp_path, monkeypatch):
     assert all("nothing to judge" in outcome.error for outcome in outcomes)
 
 
-@pytest.mark.parametrize("judged", ["counts: none", '{"counts": 3}', '{"rule": "tie"}'])
+@pytest.mark.parametrize("judged", ["counts: none", '{"counts": 3}', '{"rule": "tie"}',
+                                    '{"counts": {"pwells": "2", "nwells": 1}}', '{"counts": {"pwells": -1}}'])
 def test_garbled_judged_file(clean_gds, tmp_path, judged):
     decks = deck_folder(tmp_path / "decks", "tie", body=f"RBA::ReportDatabase.new('tie').save($report)\n"
                                                         f"File.write($judged, '{judged}')")
