@@ -1,0 +1,255 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("flop", ROOT / "benches" / "flop.py")
+flop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flop)
+
+VDD = 1.2
+EDGE = flop.FLOPS["skb_decpff_1"].edge_time
+
+
+def wave(points, vector="v(Q)", extra=None):
+    """A waveform from (time, value) corners, sampled every picosecond."""
+    times, values = [], []
+    stop = points[-1][0]
+    steps = int(round(stop / 1e-12))
+    for step in range(steps + 1):
+        time = min(step * 1e-12, stop)
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        times.append(time)
+    assert len(values) == len(times)
+    columns = {"time": times, vector: values}
+    for name, corners in (extra or {}).items():
+        columns[name] = wave(corners, name)[name]
+    return columns
+
+
+def context(cell="skb_decpff_1"):
+    return SimpleNamespace(vdd=VDD, flop=flop.FLOPS[cell], corner="tt")
+
+
+STOP = EDGE + flop.AFTER
+
+
+# waveforms
+
+def test_crossing_is_interpolated():
+    found = flop.crossings(wave([(0, 0), (100e-12, 1.2), (200e-12, 0)]), "v(Q)", 0.6)
+    assert [rising for _, rising in found] == [True, False]
+    assert found[0][0] == pytest.approx(50e-12, abs=1e-15)
+    assert found[1][0] == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_energy_of_a_constant_current():
+    # 1 mA drawn from a 1.2 V supply for 100 ps: 0.12 pJ; ngspice gives the current into the + node
+    current = wave([(0, -1e-3), (200e-12, -1e-3)], "i(vdd)")
+    assert flop.energy(current, "i(vdd)", 1.2, 50e-12, 150e-12) == pytest.approx(0.12e-12, rel=1e-6)
+
+
+# one capture
+
+def test_capture_gives_last_crossing_toward_new_value():
+    rising = wave([(0, 0), (EDGE + 40e-12, 0), (EDGE + 80e-12, VDD), (STOP, VDD)])
+    assert flop.judge_capture(context(), rising, old=0) == pytest.approx(60e-12, abs=1e-13)
+
+
+def test_capture_after_a_glitch_counts_the_last_crossing():
+    glitch = wave([(0, 0), (EDGE + 40e-12, VDD), (EDGE + 80e-12, 0), (EDGE + 120e-12, VDD), (STOP, VDD)])
+    assert flop.judge_capture(context(), glitch, old=0) == pytest.approx(100e-12, abs=1e-13)
+
+
+def test_capture_that_ends_wrong_is_none():
+    lost = wave([(0, 0), (EDGE + 40e-12, VDD * 0.7), (EDGE + 120e-12, 0), (STOP, 0)])
+    assert flop.judge_capture(context(), lost, old=0) is None
+
+
+def test_capture_just_short_of_the_rail_is_none():
+    # Q must end within 10 % of its rail
+    short = wave([(0, VDD), (EDGE + 40e-12, VDD), (EDGE + 80e-12, 0.13), (STOP, 0.13)])
+    assert flop.judge_capture(context(), short, old=1) is None
+    inside = wave([(0, VDD), (EDGE + 40e-12, VDD), (EDGE + 80e-12, 0.11), (STOP, 0.11)])
+    assert flop.judge_capture(context(), inside, old=1) is not None
+
+
+# curves and searches
+
+def test_least_data_to_q_skips_lost_bits():
+    curve = {-50e-12: None, -40e-12: 150e-12, 0.0: 100e-12, 50e-12: 70e-12}
+    assert flop.best_data_to_q(curve) == (pytest.approx(100e-12), 0.0)
+
+
+def test_least_data_to_q_of_nothing_fails():
+    with pytest.raises(flop.BenchError):
+        flop.best_data_to_q({0.0: None})
+
+
+@pytest.mark.parametrize("order", ["rise_slower", "fall_slower"])
+def test_edge_curve_takes_the_slower_data_value(order):
+    slow, fast = 120e-12, 80e-12
+    up, down = (slow, fast) if order == "rise_slower" else (fast, slow)
+    curves = {("rise", 0): {0.0: up, 10e-12: None}, ("rise", 1): {0.0: down, 10e-12: 50e-12}}
+    assert flop.edge_curve(curves, "rise") == {0.0: slow}
+
+
+def curves_from(rise, fall):
+    return {("rise", 0): rise, ("rise", 1): rise, ("fall", 0): fall, ("fall", 1): fall}
+
+
+def test_t_d_pairs_each_set_up_with_the_other_edge():
+    # t_D = max(t_DC,f + t_CQ,r, t_DC,r + t_CQ,f), least over the sampled pairs
+    rise = {0.0: 100e-12, -20e-12: 130e-12}
+    fall = {0.0: 150e-12, -20e-12: 160e-12}
+    delay, setups = flop.optimum(curves_from(rise, fall), ("rise", "fall"))
+    pairs = {(r, f): max(f + rise[r], r + fall[f]) for r in rise for f in fall}
+    assert delay == pytest.approx(min(pairs.values()))
+    assert (setups["rise"], setups["fall"]) == min(pairs, key=pairs.get)
+
+
+def test_t_d_with_the_edges_swapped():
+    rise = {0.0: 150e-12, -20e-12: 160e-12}
+    fall = {0.0: 100e-12, -20e-12: 130e-12}
+    swapped, setups = flop.optimum(curves_from(rise, fall), ("rise", "fall"))
+    straight, straight_setups = flop.optimum(curves_from(fall, rise), ("rise", "fall"))
+    assert swapped == pytest.approx(straight)
+    assert setups == {"rise": straight_setups["fall"], "fall": straight_setups["rise"]}
+
+
+def test_single_edge_t_d_is_least_data_to_q():
+    rise = {20e-12: 120e-12, 0.0: 125e-12, -20e-12: None}
+    delay, setups = flop.optimum({("rise", 0): rise, ("rise", 1): rise}, ("rise",))
+    assert delay == pytest.approx(125e-12) and setups == {"rise": 0.0}
+
+
+def test_push_out_bound_just_inside_and_just_past():
+    early = 100e-12
+    curve = {300e-12: early, 20e-12: 109.9e-12, 10e-12: 110.1e-12}
+    assert flop.pushout_setup(curve, early) == 20e-12
+
+
+def test_push_out_bound_never_met_fails():
+    with pytest.raises(flop.BenchError):
+        flop.pushout_setup({0.0: 150e-12, 300e-12: None}, 100e-12)
+
+
+def fake_clock_to_q(limit):
+    """Captures with an early-data clock-to-Q of 80 ps when D returns at least `limit` after the edge."""
+    def clock_to_q(ctx, cases):
+        return [80e-12 if hold is None or hold >= limit else None for _, _, _, hold, _ in cases]
+    return clock_to_q
+
+
+def test_hold_bisection_lands_within_its_resolution(monkeypatch):
+    monkeypatch.setattr(flop, "clock_to_q", fake_clock_to_q(57e-12))
+    hold = flop.hold_time(context(), "rise", 0, 80e-12, flop.BIAS[0])
+    resolution = (flop.HOLD_RANGE[1] - flop.HOLD_RANGE[0]) / 2 ** flop.HOLD_STEPS
+    assert 57e-12 <= hold <= 57e-12 + resolution
+
+
+def test_hold_not_bracketed_fails(monkeypatch):
+    monkeypatch.setattr(flop, "clock_to_q", fake_clock_to_q(500e-12))
+    with pytest.raises(flop.BenchError):
+        flop.hold_time(context(), "rise", 0, 80e-12, flop.BIAS[0])
+
+
+@pytest.mark.parametrize("order", [(60e-12, 90e-12), (90e-12, 60e-12)])
+def test_race_takes_fastest_clock_to_q_and_longest_hold(monkeypatch, capsys, order):
+    monkeypatch.setattr(flop, "RACE_BIAS", flop.BIAS[:1])
+    early = {0: order[0], 1: order[1]}
+    holds = {("rise", 0): 20e-12, ("rise", 1): 35e-12, ("fall", 0): 30e-12, ("fall", 1): 10e-12}
+    monkeypatch.setattr(flop, "clock_to_q", lambda ctx, cases: [early[old] for _, old, _, _, _ in cases])
+    monkeypatch.setattr(flop, "hold_time", lambda ctx, edge, old, cq, bias: holds[(edge, old)])
+    flop.bench_race(context())
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["margin_ps"]) == pytest.approx(60 - 35)
+
+
+# window
+
+def window_wave(cq, close, edge="rise", old=0):
+    node = "v(xdut.nd)" if edge == "rise" else "v(xdut.ck4)"
+    new = (1 - old) * VDD
+    q = [(0, old * VDD), (EDGE + cq - 10e-12, old * VDD), (EDGE + cq + 10e-12, new), (STOP, new)]
+    return wave(q, extra={node: [(0, VDD), (EDGE + close - 10e-12, VDD), (EDGE + close + 10e-12, 0), (STOP, 0)]})
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_window_reports_least_margin(monkeypatch, capsys, first_worse):
+    margins = [(100e-12, 130e-12), (90e-12, 140e-12)]
+    if not first_worse:
+        margins.reverse()
+    cases = iter(margins * (2 * len(flop.BIAS)))
+    def run_all(ctx, jobs):
+        return [window_wave(*next(cases), edge=job[0]) for job in jobs]
+    monkeypatch.setattr(flop, "run_all", run_all)
+    monkeypatch.setattr(flop, "capture_job", lambda ctx, edge, old, setup, hold, bias: (f"{edge}", [], 0))
+    monkeypatch.setattr(flop, "judge_capture", lambda ctx, w, old: flop.crossings(w, "v(Q)", VDD / 2)[-1][0] - EDGE)
+    ctx = SimpleNamespace(vdd=VDD, flop=flop.Flop("x", "", ("rise",), True, {"rise": "nd"}), corner="ss")
+    flop.bench_window(ctx)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["capture_margin_ps"]) == pytest.approx(30.0, abs=0.5)
+
+
+def test_window_with_a_lost_bit_fails(monkeypatch):
+    monkeypatch.setattr(flop, "run_all", lambda ctx, jobs: [None for _ in jobs])
+    monkeypatch.setattr(flop, "capture_job", lambda *args: ("", [], 0))
+    monkeypatch.setattr(flop, "judge_capture", lambda ctx, w, old: None)
+    with pytest.raises(flop.BenchError, match="bit lost"):
+        flop.bench_window(SimpleNamespace(vdd=VDD, flop=flop.FLOPS["skb_decpff_1"], corner="ss"))
+
+
+# sequences and inputs
+
+def test_function_pattern_covers_every_transition_on_both_edges():
+    pattern = flop.function_pattern()
+    seen = {(index % 2, pattern[index - 1], pattern[index]) for index in range(1, len(pattern))}
+    assert len(seen) == 8
+
+
+def test_garbled_wave_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0\n" * 20 + "1e-12 0.5 nan-ish\n")
+    with pytest.raises(flop.BenchError, match="unreadable"):
+        flop.read_wave(path, ["v(Q)", "v(D)"])
+
+
+def test_short_wave_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n1e-12 0\n")
+    with pytest.raises(flop.BenchError, match="too few"):
+        flop.read_wave(path, ["v(Q)"])
+
+
+def test_wave_with_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0\n" * 20 + "1e-12 0\n")
+    with pytest.raises(flop.BenchError, match="unreadable"):
+        flop.read_wave(path, ["v(Q)", "v(D)"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"cell": "nokit_dff_1"}, "unknown cell"),
+    ({"corner": "nocorner"}, "unknown corner"),
+    ({"netlist": "/nonexistent/skb_decpff_1.spice"}, "does not exist"),
+])
+def test_bad_inputs_fail(monkeypatch, tmp_path, change, message):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    args = dict(cell="skb_decpff_1", corner="tt", netlist=None, out=str(tmp_path), jobs=1, bench="paths")
+    args.update(change)
+    with pytest.raises(flop.BenchError, match=message):
+        flop.context(SimpleNamespace(**args))
+
+
+def test_main_exits_non_zero_on_a_bad_cell(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert flop.main(["paths", "--cell", "nokit_dff_1"]) == 1
+    assert "unknown cell" in capsys.readouterr().err
