@@ -8,7 +8,9 @@ and mode changes, or budgets. They worked concrete cases through the plan
 with the kit's rule values and models, and the plan was corrected after the
 review. A fault that more than one reviewer found is listed once, as rows 1
 to 12. Rows 13 to 16 come from a second reading of the plan and of the
-specification, in which nothing was simulated. Where the part that a row
+specification, in which nothing was simulated. Rows 17 to 21 come from one
+reviewer's reading of the plan change that followed, with schematic
+simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Where the part that a row
 touches is not built yet, the row stands in the pending list, and its rule
 is stated here for the part that will carry it. Sections named in the table
 are those of the skbias architecture unless another document is given.
@@ -68,7 +70,12 @@ are those of the skbias architecture unless another document is given.
        conditional pre-charge flip-flop).
      - ``signoff run --only logic,liberty,arcs`` on skb_decpff_1, with the
        flip-flop.
-     - Not built yet.
+     - Probed on the schematic with a Liberty written by hand
+       (``tests/cases/decpff_liberty``). The command reads the statetable
+       and simulates falling-edge capture, both clock-to-Q arcs, set-up and
+       hold on both edges and pulse width given as a timing group. It does
+       not notice missing falling-edge constraints (``doc/decpff.md``,
+       section Liberty form). Our own constraint check is not written yet.
    * - 4
      - ``tapcell -distance D`` places a tap every D in the top and bottom
        rows but only every 2D, staggered, in the inner rows. With D = 20 an
@@ -94,7 +101,9 @@ are those of the skbias architecture unless another document is given.
        Clocking" reports them for this flip-flop (section 5, table 1).
      - Tests of the constraint check with a negative set-up, a hold near
        zero and unequal values on the two edges in both orders.
-     - Not built yet.
+     - Not built yet. The flip-flop as sized has positive set-up times (its
+       D delay adds about 70 ps at tt), so the negative case will come from
+       a test input.
    * - 6
      - The central cells hold no buffer, and OpenROAD's ``repair_design``
        and clock tree synthesis stop without one (RSZ-0022, RSZ-0110).
@@ -168,7 +177,10 @@ are those of the skbias architecture unless another document is given.
        specification row at ss at the worst bias (section Dual-edge
        conditional pre-charge flip-flop).
      - The constraint check and the window-margin row.
-     - Not built yet.
+     - The row decpff_capture_margin passes on the schematic: 13.8 ps at
+       ss, least at the falling edge with the PMOS reverse biased by
+       0.4 V (bench decpff_window). Pulse width waits for the constraint
+       check, and the extracted netlist for the layout.
    * - 11
      - In the first budget the steps added up to 43 min on 8 cores. With
        characterisation on 2 cores the same steps take at least 67 min,
@@ -206,9 +218,11 @@ are those of the skbias architecture unless another document is given.
        bias range and at a fast corner. The extracted shiftreg8 is
        simulated to show that it shifts correctly.
      - A specification row and a shift bench on the block, when built.
-     - The locked specification now holds the row decpff_race_margin with
-       the fast corner ff. Not built yet, pending as
-       ``skbias:spec:decpff_race_margin`` and ``todo:bench:shiftreg8_shift``.
+     - The row decpff_race_margin passes on the schematic: 33.7, 28.3 and
+       28.4 ps at tt, ss and ff (bench decpff_race). Without a delay on D
+       the margin was near -20 ps however the stacks were sized, so the cell
+       now carries two inverters on D (``doc/decpff.md``). Pending for the
+       extracted netlist and the block's shift bench.
    * - 14
      - The locked specification holds only the path-balance row. The
        capture margin at ss at the worst body bias and the well current at
@@ -224,7 +238,8 @@ are those of the skbias architecture unless another document is given.
        project's own copies of the two rows were dropped.
      - The two rows in the sign-off run, fed by the bias study and the
        flip-flop benches.
-     - Pending until the bias study and the flip-flop exist.
+     - The capture margin passes on the schematic (row 10). The well
+       current waits for the bias study.
    * - 15
      - The constraint check asks only whether the cell captures. Late data
        inside the window pushes Q out, so the check can accept a set-up at
@@ -235,7 +250,10 @@ are those of the skbias architecture unless another document is given.
        clock-to-Q no more than a stated percentage above its value with
        early data. A larger push-out counts as a failure.
      - The constraint check and its tests, when built.
-     - Not built yet, pending as ``todo:check:constraint_pushout``.
+     - The flip-flop benches use this rule for capture, hold and the stated
+       set-up times (``benches/flop.py``, tested in ``tests/test_flop.py``).
+       The constraint check itself is not built yet, pending as
+       ``todo:check:constraint_pushout``.
    * - 16
      - A p-well shorted to the substrate through a gap in nBuLay passes the
        decks. If nBuLay is removed under a run of fill cells and still
@@ -253,6 +271,68 @@ are those of the skbias architecture unless another document is given.
        report once, four leave none.
      - Covered in CI. The ring finding's uncovered area is compared with a
        hand calculation (0.388 um2) in the same test.
+   * - 17
+     - The well-current row took the off-current loosely. At ss and 125 C,
+       with 0.27 V of forward bias on both wells, an inverter with A = 0
+       draws 1,068 pA into the wells against 123 pA of off-current at zero
+       bias, and a nand2 with both inputs low draws 2,104 pA against 41 pA.
+       Taken at the same bias instead, the off-current includes the VNW
+       current on both sides and the ratio never reaches 1.
+     - serious
+     - The ratio uses each input state's channel off-current at zero bias,
+       and the largest over the cells and states. The forward end of the
+       range follows from it, near 0.14 V for the inverter and below
+       0.10 V for the nand2 at ss.
+     - The well_current row in the bias study.
+     - Not built yet. The flip-flop benches keep their forward end at
+       0.05 V until the study sets it.
+   * - 18
+     - The capture margin watched S_N. With D = 0, S_N rises through Mp7
+       outside the window, so the margin measures how early the data came
+       and never sees the window-gated pull-down of Q. With D = 1, a Q that
+       is still low when the window closes lets S_N be pulled high again,
+       and the bit is lost at a margin of zero.
+     - serious
+     - The margin runs from Q crossing half the supply to the window
+       closing, with D at its stated set-up time.
+     - The decpff_capture_margin row.
+     - Bench decpff_window measures it that way. Its second opinion, a
+       plain deck with ``.meas``, gives 48.4 ps where the bench gives
+       48.5 ps for one case at ss.
+   * - 19
+     - The third corner was budgeted by table points, not transients. Each
+       constraint point is a search of about ten transients, so 1,500
+       points make some 18,000 transients, about 100 core-minutes at 0.33 s
+       each (dfrbpq_1, ss, 10 ps step), far past the 2-core line.
+     - serious
+     - Constraint tables are 3 by 3, searches have eight steps, every bench
+       is counted in transients, and the 2-core column closes at 57 min.
+     - The measured CI times in the budget note.
+     - The flip-flop benches state their transient counts
+       (``doc/decpff.md``). Characterisation is not built yet.
+   * - 20
+     - The block's shift simulation ran at tt and ss only, but the race
+       margin in ps is smallest at ff, where the wire skew and the
+       unbuffered clock's edge do not shrink.
+     - moderate
+     - The extracted block is simulated at tt, ss and ff.
+     - The block's shift bench.
+     - Not built yet, pending as ``todo:bench:shiftreg8_shift``. On the
+       schematic the race margin is least at ss (28.3 ps), with ff at
+       28.4 ps.
+   * - 21
+     - The push-out bound applied to the t_D search as well. For dfrbpq_1
+       at tt the D-to-Q minimum lies where clock-to-Q is 13 % above its
+       early-data value, so a bounded search reports another set-up than
+       the paper's definition.
+     - moderate
+     - The t_D search asks only for a correct Q and reports the push-out at
+       its optimum. The 10 % bound is for constraints.
+     - The decpff_timing bench and its second opinion.
+     - Bench decpff_timing follows it. The same bench gives sg13g2_dfrbpq_1
+       its D-to-Q minimum at a push-out of 11.9 % at tt, close to the 13 %
+       of the review, and skb_decpff_1 t_D of 288.5 ps at tt, where a plain
+       deck at the found set-ups gives 289.2 ps.
 
 Two points that look like faults are not, as the first review found. The
 two balanced paths of the flip-flop move apart by only about 3 % from tt to

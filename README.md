@@ -20,7 +20,9 @@ Three KLayout decks in `decks/` guard the isolated p-well: tie (every p-well and
 
 The command exits 0 when clean, 1 on findings and 2 when a rule could not run. `doc/decks.md` explains the rules and `doc/decks_kit.md` reports the run on the kit's library.
 
-The rest of the plan (the flip-flops, Liberty, the access and lefpin decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
+skb_decpff_1, the dual-edge conditional pre-charge flip-flop, exists as a schematic with its benches and is not drawn yet. `benches/flop.py` measures its path balance, capture margin, race margin, function, conditional pre-charge and t_D, and the sign-off run judges the specification rows on the schematic until the layout exists. `doc/decpff.md` describes the circuit, how it was reconstructed from the paper, and its timing beside the kit's sg13g2_dfrbpq_1.
+
+The rest of the plan (the other flip-flops, Liberty, the access and lefpin decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
 
 ## Use
 
@@ -29,7 +31,7 @@ On a fresh machine, from the repository's root:
     make          # builds the venvs, the layouts and every view, runs the decks, and draws the picture in build/doc
     make test     # runs the tests, the decks and the sign-off run
 
-`make commit-views` copies rebuilt views over the committed ones after a deliberate change. The design notes are in `doc/`: the template numbers in `doc/template.md`, the stick format in `doc/stick.md`, the decks in `doc/decks.md`, the review of the plan in `doc/design_review.rst` and the CI budget in `doc/budget.md`.
+`make commit-views` copies rebuilt views over the committed ones after a deliberate change. The design notes are in `doc/`: the template numbers in `doc/template.md`, the stick format in `doc/stick.md`, the decks in `doc/decks.md`, the flip-flop in `doc/decpff.md`, the review of the plan in `doc/design_review.rst` and the CI budget in `doc/budget.md`.
 
 ## Tools
 

@@ -1,0 +1,144 @@
+# skb_decpff_1
+
+skb_decpff_1 is the dual-edge conditional pre-charge flip-flop of "Conditional Pre-Charge Techniques for Power-Efficient Dual-Edge Clocking" (section 2), sized again for the kit's 1.2 V devices. Q takes the value of D after every clock edge, rising and falling, so a register clocked at half the frequency carries the same data rate as a single-edge one. This note covers the schematic (`cells/skb_decpff_1/schematic.py`, exported to `spice/skb_decpff_1.spice`) and its benches. The cell is not drawn yet, so every figure below comes from the schematic.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| D | input | data |
+| CLK | input | clock, both edges |
+| Q | output | stored value |
+| VDD, VSS | supply | rails |
+| VNW, VPW | bias | NWell and isolated p-well |
+
+## How it works
+
+A NAND and four inverters make two short transparency windows, one after each clock edge. After the rising edge the window is open while CLK and nd are both high, and nd falls once the edge has passed inv1, inv2 and the NAND. After the falling edge the window opens when nd rises and closes when ck4, the clock through all four inverters, falls. Outside the windows the internal node S_N holds D nand Q. Inside a window S_N can fall through Mn1, Mn2 and Mn3 (or Mn4), and Q follows S_N: Mp6 pulls Q high when S_N is low, and the stack of Mn5, Mn6 (or Mn7) and Mn10 pulls Q low when S_N is high. A small keeper holds Q between windows.
+
+The pre-charge is conditional. S_N is pulled high through Mp2 only while Q is low, so when D and Q are both 1, S_N stays low from one edge to the next and the window logic is the only thing that switches. When Q is high, S_N simply follows D through Mp7, Mn1 and Mn9.
+
+D reaches Mp7 and Mn1 through two inverters (Mnd1/Mpd1 and Mnd2/Mpd2). They are not in the paper. We added them because the window makes the cell transparent for its whole width, and without the delay a D that changes shortly after an edge still passes. In a shift register that would move a bit two stages on one edge. The delay moves hold ahead of the fastest clock-to-Q by the margin that the specification asks for, and costs the same time in set-up and in t_D.
+
+## Reconstruction
+
+Our copy of the paper has the text of section 2 but not figure 1. The circuit was rebuilt from the text, keeping every transistor name that the text uses as an instance name.
+
+| Device | Type | W / L (um) | Gate | Role |
+| --- | --- | --- | --- | --- |
+| Mni1, Mpi1 | inv1 | 0.50, 0.75 / 0.13 | CLK | ck1 = !CLK |
+| Mni2, Mpi2 | inv2 | 0.50, 0.75 / 0.13 | ck1 | ck2, the clock delayed |
+| Mni3, Mpi3 | inv3 | 0.70, 1.00 / 0.13 | ck2 | ck3 |
+| Mni4, Mpi4 | inv4 | 0.80, 1.20 / 0.13 | ck3 | ck4, closes the falling-edge window |
+| Mpnd1, Mpnd2, Mnnd1, Mnnd2 | NAND | 2.50 (p), 1.50 (n) / 0.13 | CLK, ck2 | nd = CLK nand ck2 |
+| Mnd1, Mpd1 | D delay | 0.15, 0.32 / 0.19 | D | d_n |
+| Mnd2, Mpd2 | D delay | 1.00, 1.20 / 0.13 | d_n | d_in, the delayed D |
+| Mp7 | PMOS | 3.00 / 0.13 | d_in | raises S_N when D is low (the D-falling path) |
+| Mp2 | PMOS | 0.60 / 0.13 | Q | lets the pre-charge act only while Q is low |
+| Mp1 | PMOS | 0.45 / 0.13 | nd | pre-charge outside the rising-edge window |
+| Mp3, Mp4 | PMOS | 0.60 / 0.13 | CLK, ck4 | pre-charge outside the falling-edge window |
+| Mn1 | NMOS | 2.00 / 0.13 | d_in | evaluation, the D-rising path |
+| Mn2 | NMOS | 2.00 / 0.13 | nd | evaluation, open in both windows |
+| Mn3, Mn4 | NMOS | 2.00 / 0.13 | CLK, ck4 | evaluation, rising and falling window |
+| Mn9 | NMOS | 0.15 / 0.13 | Q | holds S_N low while D = Q = 1 |
+| Mp6 | PMOS | 3.00 / 0.13 | S_N | sets Q |
+| Mn5 | NMOS | 2.50 / 0.13 | nd | resets Q, open in both windows |
+| Mn6, Mn7 | NMOS | 2.50 / 0.13 | CLK, ck4 | reset, rising and falling window |
+| Mn10 | NMOS | 2.50 / 0.13 | S_N | resets Q when S_N is high |
+| Mpk, Mnk | keeper inverter | 0.60, 0.20 / 0.13 | Q | q_n |
+| Mp5, Mn8 | keeper feedback | 0.25, 0.35 / 0.13 | q_n | hold Q between windows |
+
+The text leaves these points open, and we chose as follows.
+
+- **Window generator.** The text says that the rising-edge window is set by inv1, inv2 and the NAND, and the falling-edge window by the NAND, inv3 and inv4. We enumerated every way of connecting one two-input NAND and four inverters to CLK, with an evaluation stack of the form A and (B or C) as the text's Mn2 with Mn3 or Mn4 implies, in a unit-delay model. No arrangement makes both windows exactly as the text reads, because a NAND output that rises on the falling edge cannot reach a signal that falls on it through two more inversions. Among those with equal windows we took nd = CLK nand ck2, window = nd and (CLK or ck4), with ck4 the clock through four inverters in a chain. Both windows are then three gate delays wide in the unit model: the NAND opens the falling-edge window and inv3 and inv4 extend its close beyond inv2.
+- **Pre-charge network.** "The path through either Mp1 or Mp3, Mp4" is read as Mp1 in parallel with Mp3 and Mp4 in series, with the same gates as Mn2, Mn3 and Mn4, so it is the complement of the evaluation stack. Mp2, gated by Q, puts it in series with VDD, which makes the pre-charge conditional. The text does not name Mp2, Mp5 or Mn8, and we gave those names to the Q condition and the keeper feedback.
+- **Mn9** sits from the node below Mn1 to VSS, gated by Q, so that S_N = !D through Mp7, Mn1 and Mn9 while Q is high.
+- **Order in the Q stack.** The paper lists the reset path as Mn10-Mn5-Mn6. We put the window devices next to Q and Mn10 at the bottom. With Mn10 on top, Q is joined to the discharged stack nodes after a falling-edge window (nd high, CLK and ck4 low) whenever S_N rises, and loses up to a third of its swing.
+- **Keeper.** The text only implies one. A plain keeper (inverter and feedback pair) was used, with a high trip point, so that a falling Q is not pulled back.
+- **D delay**, described above, is ours.
+
+## Critical paths
+
+The two paths that the specification balances run from D to Q with the window open:
+
+- D falling: d_in falls, Mp7 raises S_N, and Mn10 with Mn5 and Mn6 (or Mn7) pulls Q low.
+- D rising: d_in rises, Mn1, Mn2 and Mn3 (or Mn4) pull S_N low, and Mp6 raises Q.
+
+Each path delay is the least D-to-Q of its data edge over the set-up time, taken at each clock edge. The mismatch is their difference over the larger, at the worse of the two clock edges.
+
+## Bias range
+
+The benches sweep five bias points: zero, both wells reverse biased by 0.4 V (VPW at -0.4 V, VNW at VDD + 0.4 V), both forward biased by 0.05 V, and the two mixed corners of that range. The forward end stays below the limit that the plan's characterisation section gives for the nand2 at ss (below 0.10 V), where the junction current into the wells reaches the off-current. We did not read the process specification's device limits for the reverse end, because no PDF reader is installed here. The bias study will settle the range, and the benches take it from `BIAS` in `benches/flop.py`.
+
+## Benches
+
+`benches/flop.py` holds every bench. Each runs its own ngspice transients, one thread each, in a pool of workers, and prints its figures as "name = number". The sign-off run calls it through a `[[bench]]` per figure group, on the netlist that the run hands it. The load is four skb_inv_1 inputs, and the clock and data are 30 ps ramps.
+
+| Bench | Prints | Corners | Transients per corner |
+| --- | --- | --- | --- |
+| decpff_paths | both path delays at both edges, mismatch_pct | tt | about 240: a 10 ps grid from -100 to 400 ps for each edge and data edge, then four halving steps around each least D-to-Q |
+| decpff_window | capture_margin_ps | ss | 20: five bias points, two edges, two data values, D at the stated set-up |
+| decpff_race | margin_ps, cq_ps, hold_ps | tt, ss, ff | 132: three bias points (zero, both reverse, both forward), two edges, two data values, a hold bisection of eight steps |
+| decpff_function | errors | tt, ss, ff | 5: one sequence of 17 edges at each bias point |
+| decpff_precharge | S_N transitions while D = Q = 1, while D toggles, while D = Q = 0 | tt, ss, ff | 1 |
+| decpff_timing | t_D, both optimal set-ups, both clock-to-Q and their push-out, the 10 % set-ups | tt, ss | about 240, as decpff_paths |
+
+A capture is a Q that ends within 10 % of its rail and whose clock-to-Q is at most 10 % above its value with early data (500 ps of set-up). Hold is the least time after the edge at which D may return to its old value and still give a capture. The t_D search follows the paper and asks only for a correct Q: t_D = max(t_DC,f + t_CQ,r, t_DC,r + t_CQ,f), least over every sampled pair of set-up times, where each clock-to-Q is the slower of the two data values. It then reports the push-out at the optimum.
+
+The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`). They are the least set-ups at which both data values keep their clock-to-Q within 10 % at ss over the bias range, 340 ps at full reverse bias, rounded up. The characteriser will replace them with its own tables.
+
+## Results
+
+The figures come from the sign-off run of `make test` on the commit that adds this note (the logs are in build/signoff/skbias/spec), on the schematic. Where a row names `benches/flop.py` run on its own, it is the same code on the same netlist.
+
+| Figure | Corner | Value | Limit |
+| --- | --- | --- | --- |
+| path delay, D rising (worse edge) | tt | 237.6 ps | |
+| path delay, D falling (worse edge) | tt | 239.0 ps | |
+| path mismatch | tt | 2.42 % | at most 5 % |
+| capture margin, least over edges, data and bias | ss | 13.8 ps (falling edge, D = 1, PMOS reverse biased) | at least 10 ps |
+| race margin, least over edges and bias | tt / ss / ff | 33.7 / 28.3 / 28.4 ps (falling edge, forward bias) | at least 20 ps |
+| function errors | tt, ss, ff | 0 | 0 |
+| S_N transitions with D = Q = 1 over ten edges | tt, ss, ff | 0 | 0 |
+| S_N transitions with D toggling over ten edges | tt, ss, ff | 10 | |
+
+The timing table sets skb_decpff_1 beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
+
+| | skb_decpff_1 tt | skb_decpff_1 ss | sg13g2_dfrbpq_1 tt | sg13g2_dfrbpq_1 ss |
+| --- | --- | --- | --- | --- |
+| t_D, or D-to-Q at optimal set-up | 288.5 ps | 454.9 ps | 313.5 ps | 505.4 ps |
+| optimal set-up, rising / falling edge | 134.4 / 161.9 ps | 219.4 / 235.0 ps | 116.2 ps | 199.4 ps |
+| clock-to-Q at the optimum, rising / falling | 119.7 / 154.1 ps | 181.4 / 235.5 ps | 197.2 ps | 306.0 ps |
+| push-out at the optimum, rising / falling | -4.7 / -0.6 % | -2.1 / -0.6 % | 11.9 % | 12.3 % |
+| clock-to-Q with early data, rising / falling | 125.5 / 155.1 ps | 185.3 / 236.9 ps | 176.2 ps | 272.5 ps |
+| set-up for 10 % push-out, rising / falling | 190 / 190 ps | 290 / 280 ps | 120 ps | 210 ps |
+| energy per data bit at 50 % activity | 85.5 fJ | 67.2 fJ | 50.3 fJ | 40.1 fJ |
+
+A push-out below zero means that the slower data value was a little faster at the optimum than with early data. Energy is measured by `python3 benches/flop.py energy` over 16 bits at 500 Mbit/s, with skb_decpff_1 clocked at 250 MHz and the kit cell at 500 MHz. It sums the cell's supplies (VDD, VNW and VPW) and the supplies of the two skb_inv_1 that drive CLK and D. Of the 85.5 fJ at tt, 15.4 fJ is the clock driver and 1.2 fJ the data driver. The dual-edge cell is faster than the kit's flip-flop by about 8 % at tt and 10 % at ss, and spends 70 % more energy per bit. Its set-up is larger, mostly the D delay.
+
+## Second opinions
+
+Each kind of figure was compared once with a plain ngspice deck written by `benches/crosscheck.py`, which reads its results from `.meas` lines and shares no code with `benches/flop.py`.
+
+| Figure | Bench | Second opinion |
+| --- | --- | --- |
+| t_D at tt | 288.5 ps | 289.2 ps: one transient with D toggling before every edge at the two optimal set-ups, t_D worked out by hand from the measured clock-to-Q |
+| t_D at ss | 454.9 ps | 455.1 ps, the same way |
+| clock-to-Q with early data, falling edge, tt | 155.1 ps | 155.1 ps |
+| rising-edge window at tt (CLK to nd falling) | 147.6 ps in the cell, from the plain deck of the capture margin run at tt | 124.4 ps as the sum of inv1 (22.5), inv2 (54.1) and the NAND (47.8), each alone with its own gate load and a 30 ps input ramp. The cell's own slower edges account for the rest. |
+| capture margin, ss, rising edge, D = 1, zero bias | 48.5 ps (clock-to-Q 179.1, close 227.6) | 48.4 ps |
+| hold, tt, falling edge, zero bias | 39.1 ps | D back 5 ps earlier loses the bit, 5 ps later keeps it |
+| clock energy per bit, tt | 15.4 fJ | 13.8 fJ from CLK's own capacitance (19.1 fF, charge over swing) times VDD squared over two edges per period. The driver's own capacitance makes up the rest. |
+
+The path delays are least D-to-Q values of the same curves that the t_D search samples, so the t_D comparison covers them. The pre-charge count with D toggling (10 over ten edges) agrees with a hand count: each edge changes Q, and S_N moves once for each change of Q.
+
+## Liberty form
+
+Liberty for this cell must load D on both edges. `clocked_on_also` is not used, because it describes a master-slave flip-flop. We wrote a probe by hand in `tests/cases/decpff_liberty/`, with a `statetable` on CLK and D with rising and falling edge rows, rising_edge and falling_edge arcs, set-up and hold on both edges and min_pulse_width for both phases, and ran the sign-off command's logic, liberty and arcs checks on it (`signoff run tests/cases/decpff_liberty/probe.toml --only logic,liberty,arcs`). The probe's numbers belong to an earlier sizing of the schematic, whose hash its header names, and its README has the full account.
+
+- **Read.** OpenSTA and Yosys accept the file. The statetable is taken as the function, and the logic check's stimulus has falling edges that change Q, so capture on both edges is simulated.
+- **Simulated.** Both clock-to-Q arcs (one grid point and one point between entries for each table), set-up and hold on both edges at one grid point (it must work a few ps beyond the value and be disturbed 30 % short of it), both pulse widths when written as a timing group, and pin capacitance.
+- **Not noticed.** A missing falling_edge arc is only noted. Missing setup_falling and hold_falling are not noticed at all, because the command looks for a missing constraint only on pins that an ff or latch group names. Report items do not name the edge, so two items share each name. min_pulse_width written as attributes is only noted as not simulated.
+- **Left to our constraint check.** Constraints are compared only roughly (the command says so), at tt only, with the wells at the rails, and no trial changes D twice within one clock phase. Nothing compares clock-to-Q with hold, which is the race that the decpff_race_margin row bounds. No product Liberty is written yet: the characteriser will write it, and `todo:check:constraint` stays open.
+
+## What waits for the layout
+
+Every specification row above passes on the schematic and stays pending on the extracted netlist until the cell is drawn. The margins are thin where the plan expected them to be: 3.8 ps above the capture limit and 8.3 ps above the race limit. Extraction will move both, the window's inverters and the D delay most, because they are small devices with long wires. The layout should keep the window nodes nd and ck4 and the output Q short, and the next issue re-runs these benches on the extracted netlist.
