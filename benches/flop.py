@@ -324,18 +324,21 @@ def best_data_to_q(curve):
     return min(points)
 
 
-def path_delays(ctx):
-    """Least D-to-Q of each data edge at each clock edge, refined around the grid's best by halving steps."""
-    curves = data_to_q_curves(ctx)
+def refine(ctx, curves, centres):
+    """Halve the set-up step REFINE times, sampling either side of the centres that centres(curves) gives."""
     step = STEP
     for _ in range(REFINE):
         step /= 2
-        wanted = []
-        for (edge, old), curve in curves.items():
-            _, setup = best_data_to_q(curve)
-            wanted += [(edge, setup - step), (edge, setup + step)]
-        add_points(ctx, curves, sorted(set(wanted)))
+        wanted = {(edge, setup + sign * step) for edge, setup in centres(curves) for sign in (-1, 1)}
+        add_points(ctx, curves, sorted(wanted))
     return curves
+
+
+def path_delays(ctx):
+    """Least D-to-Q of each data edge at each clock edge, refined around the grid's best."""
+    def centres(curves):
+        return [(edge, best_data_to_q(curve)[1]) for (edge, _), curve in curves.items()]
+    return refine(ctx, data_to_q_curves(ctx), centres)
 
 
 def bench_paths(ctx):
@@ -392,12 +395,7 @@ def pushout_setup(curve, early):
 
 
 def bench_timing(ctx):
-    curves = data_to_q_curves(ctx)
-    step = STEP
-    for _ in range(REFINE):
-        step /= 2
-        _, setups = optimum(curves, ctx.flop.edges)
-        add_points(ctx, curves, [(edge, setups[edge] + sign * step) for edge in ctx.flop.edges for sign in (-1, 1)])
+    curves = refine(ctx, data_to_q_curves(ctx), lambda curves: optimum(curves, ctx.flop.edges)[1].items())
     delay, setups = optimum(curves, ctx.flop.edges)
     emit("t_d_ps", ps(delay))
     for edge in ctx.flop.edges:

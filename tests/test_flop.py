@@ -253,3 +253,17 @@ def test_main_exits_non_zero_on_a_bad_cell(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert flop.main(["paths", "--cell", "nokit_dff_1"]) == 1
     assert "unknown cell" in capsys.readouterr().err
+
+
+def test_refine_halves_the_step_around_each_centre(monkeypatch):
+    added = []
+    def add_points(ctx, curves, wanted):
+        added.append(wanted)
+        for edge, setup in wanted:
+            curves[(edge, 0)][setup] = None
+    monkeypatch.setattr(flop, "add_points", add_points)
+    curves = {("rise", 0): {}}
+    flop.refine(context(), curves, lambda curves: [("rise", 100e-12)])
+    steps = [max(setup for _, setup in wanted) - 100e-12 for wanted in added]
+    assert steps == pytest.approx([flop.STEP / 2 ** (index + 1) for index in range(flop.REFINE)])
+    assert all(len(wanted) == 2 for wanted in added)
