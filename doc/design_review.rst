@@ -70,8 +70,8 @@ are those of the skbias architecture unless another document is given.
        conditional pre-charge flip-flop).
      - ``signoff run --only logic,liberty,arcs`` on skb_decpff_1, with the
        flip-flop.
-     - Probed on the schematic with a Liberty written by hand
-       (``tests/cases/decpff_liberty``). The command reads the statetable
+     - Probed on the schematic with a Liberty written as text, not by a
+       characteriser (``tests/cases/decpff_liberty``). The command reads the statetable
        and simulates falling-edge capture, both clock-to-Q arcs, set-up and
        hold on both edges and pulse width given as a timing group. It does
        not notice missing falling-edge constraints (``doc/decpff.md``,

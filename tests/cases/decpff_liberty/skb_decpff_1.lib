@@ -1,5 +1,5 @@
 /*
- skb_decpff_1 alone, written by hand as a probe for the sign-off command's models checks.
+ skb_decpff_1 alone, written as text (not by a characteriser) as a probe for the sign-off command's models checks.
  Numbers from tests/cases/decpff_liberty/characterize.py: ngspice, mos_tt, 1.2 V, 25 C, on the
  schematic netlist spice/skb_decpff_1.spice with sha256 9a5bae0b008be31ca58e766df286901aba1a7fde48f30ee7644a54f58336f0c4.
 

@@ -120,7 +120,7 @@ Each kind of figure was compared once with a plain ngspice deck written by `benc
 
 | Figure | Bench | Second opinion |
 | --- | --- | --- |
-| t_D at tt | 288.5 ps | 289.2 ps: one transient with D toggling before every edge at the two optimal set-ups, t_D worked out by hand from the measured clock-to-Q |
+| t_D at tt | 288.5 ps | 289.2 ps: one transient with D toggling before every edge at the two optimal set-ups, t_D computed with the paper's formula from the clock-to-Q that `.meas` reports |
 | t_D at ss | 454.9 ps | 455.1 ps, the same way |
 | clock-to-Q with early data, falling edge, tt | 155.1 ps | 155.1 ps |
 | rising-edge window at tt (CLK to nd falling) | 147.6 ps in the cell, from the plain deck of the capture margin run at tt | 124.4 ps as the sum of inv1 (22.5), inv2 (54.1) and the NAND (47.8), each alone with its own gate load and a 30 ps input ramp. The cell's own slower edges account for the rest. |
@@ -132,7 +132,7 @@ The path delays are least D-to-Q values of the same curves that the t_D search s
 
 ## Liberty form
 
-Liberty for this cell must load D on both edges. `clocked_on_also` is not used, because it describes a master-slave flip-flop. We wrote a probe by hand in `tests/cases/decpff_liberty/`, with a `statetable` on CLK and D with rising and falling edge rows, rising_edge and falling_edge arcs, set-up and hold on both edges and min_pulse_width for both phases, and ran the sign-off command's logic, liberty and arcs checks on it (`signoff run tests/cases/decpff_liberty/probe.toml --only logic,liberty,arcs`). The probe's numbers belong to an earlier sizing of the schematic, whose hash its header names, and its README has the full account.
+Liberty for this cell must load D on both edges. `clocked_on_also` is not used, because it describes a master-slave flip-flop. A probe Liberty, written as text rather than by a characteriser, is kept in `tests/cases/decpff_liberty/`. It has a `statetable` on CLK and D with rising and falling edge rows, rising_edge and falling_edge arcs, set-up and hold on both edges and min_pulse_width for both phases, and went through the sign-off command's logic, liberty and arcs checks (`signoff run tests/cases/decpff_liberty/probe.toml --only logic,liberty,arcs`). The probe's numbers belong to an earlier sizing of the schematic, whose hash its header names, and its README has the full account.
 
 - **Read.** OpenSTA and Yosys accept the file. The statetable is taken as the function, and the logic check's stimulus has falling edges that change Q, so capture on both edges is simulated.
 - **Simulated.** Both clock-to-Q arcs (one grid point and one point between entries for each table), set-up and hold on both edges at one grid point (it must work a few ps beyond the value and be disturbed 30 % short of it), both pulse widths when written as a timing group, and pin capacitance.
