@@ -440,36 +440,43 @@ def bench_window(ctx):
     print(f"* least at bias {least[1]}, {least[2]} edge, D = {least[3]}")
 
 
-def hold_time(ctx, edge, old, early, bias):
-    """Least time after the edge at which D may return to its old value with Q still captured, by bisection."""
-    low, high = HOLD_RANGE
+def hold_times(ctx, searches):
+    """Hold of each (edge, old, early clock-to-Q, bias): bisected side by side, one batch of transients a step."""
     def passes(points):
-        cases = [(edge, old, ctx.flop.early, point, bias) for point in points]
-        return [cq is not None and cq <= PUSHOUT * early for cq in clock_to_q(ctx, cases)]
-    at_low, at_high = passes([low, high])
-    if at_low or not at_high:
-        raise BenchError(f"hold search at the {edge} edge, bias {bias[0]}: not bracketed")
+        cases = [(edge, old, ctx.flop.early, point, bias) for (edge, old, _, bias), point in zip(searches, points)]
+        return [cq is not None and cq <= PUSHOUT * early
+                for cq, (_, _, early, _) in zip(clock_to_q(ctx, cases), searches)]
+
+    lows, highs = [HOLD_RANGE[0]] * len(searches), [HOLD_RANGE[1]] * len(searches)
+    for (edge, _, _, bias), at_low, at_high in zip(searches, passes(lows), passes(highs)):
+        if at_low or not at_high:
+            raise BenchError(f"hold search at the {edge} edge, bias {bias[0]}: not bracketed")
     for _ in range(HOLD_STEPS):
-        middle = (low + high) / 2
-        if passes([middle])[0]:
-            high = middle
-        else:
-            low = middle
-    return high
+        middles = [(low + high) / 2 for low, high in zip(lows, highs)]
+        for index, passed in enumerate(passes(middles)):
+            if passed:
+                highs[index] = middles[index]
+            else:
+                lows[index] = middles[index]
+    return highs
 
 
 def bench_race(ctx):
+    groups = [(bias, edge) for bias in RACE_BIAS for edge in ctx.flop.edges]
+    early = clock_to_q(ctx, [(edge, old, ctx.flop.early, None, bias) for bias, edge in groups for old in (0, 1)])
+    searches = []
+    for index, (bias, edge) in enumerate(groups):
+        pair = early[2 * index: 2 * index + 2]
+        if None in pair:
+            raise BenchError(f"early data did not capture at the {edge} edge, bias {bias[0]}")
+        searches += [(edge, old, cq, bias) for old, cq in zip((0, 1), pair)]
+    holds = hold_times(ctx, searches)
     least = None
-    for bias in RACE_BIAS:
-        for edge in ctx.flop.edges:
-            early = clock_to_q(ctx, [(edge, old, ctx.flop.early, None, bias) for old in (0, 1)])
-            if None in early:
-                raise BenchError(f"early data did not capture at the {edge} edge, bias {bias[0]}")
-            holds = [hold_time(ctx, edge, old, cq, bias) for old, cq in zip((0, 1), early)]
-            margin = min(early) - max(holds)
-            print(f"* {bias[0]} {edge}: clock-to-Q {ps(min(early)):.1f} ps, hold {ps(max(holds)):.1f} ps")
-            if least is None or margin < least[0]:
-                least = (margin, bias[0], edge, min(early), max(holds))
+    for index, (bias, edge) in enumerate(groups):
+        cq, hold = min(early[2 * index: 2 * index + 2]), max(holds[2 * index: 2 * index + 2])
+        print(f"* {bias[0]} {edge}: clock-to-Q {ps(cq):.1f} ps, hold {ps(hold):.1f} ps")
+        if least is None or cq - hold < least[0]:
+            least = (cq - hold, bias[0], edge, cq, hold)
     emit("margin_ps", ps(least[0]))
     emit("cq_ps", ps(least[3]))
     emit("hold_ps", ps(least[4]))

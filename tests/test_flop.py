@@ -148,15 +148,26 @@ def fake_clock_to_q(limit):
 
 def test_hold_bisection_lands_within_its_resolution(monkeypatch):
     monkeypatch.setattr(flop, "clock_to_q", fake_clock_to_q(57e-12))
-    hold = flop.hold_time(context(), "rise", 0, 80e-12, flop.BIAS[0])
+    hold, = flop.hold_times(context(), [("rise", 0, 80e-12, flop.BIAS[0])])
     resolution = (flop.HOLD_RANGE[1] - flop.HOLD_RANGE[0]) / 2 ** flop.HOLD_STEPS
     assert 57e-12 <= hold <= 57e-12 + resolution
+
+
+def test_side_by_side_searches_keep_their_own_limits(monkeypatch):
+    limits = {0: 57e-12, 1: -40e-12}
+    def clock_to_q(ctx, cases):
+        return [80e-12 if hold >= limits[old] else None for _, old, _, hold, _ in cases]
+    monkeypatch.setattr(flop, "clock_to_q", clock_to_q)
+    searches = [("rise", 0, 80e-12, flop.BIAS[0]), ("rise", 1, 80e-12, flop.BIAS[0])]
+    resolution = (flop.HOLD_RANGE[1] - flop.HOLD_RANGE[0]) / 2 ** flop.HOLD_STEPS
+    for hold, old in zip(flop.hold_times(context(), searches), (0, 1)):
+        assert limits[old] <= hold <= limits[old] + resolution
 
 
 def test_hold_not_bracketed_fails(monkeypatch):
     monkeypatch.setattr(flop, "clock_to_q", fake_clock_to_q(500e-12))
     with pytest.raises(flop.BenchError):
-        flop.hold_time(context(), "rise", 0, 80e-12, flop.BIAS[0])
+        flop.hold_times(context(), [("rise", 0, 80e-12, flop.BIAS[0])])
 
 
 @pytest.mark.parametrize("order", [(60e-12, 90e-12), (90e-12, 60e-12)])
@@ -165,7 +176,7 @@ def test_race_takes_fastest_clock_to_q_and_longest_hold(monkeypatch, capsys, ord
     early = {0: order[0], 1: order[1]}
     holds = {("rise", 0): 20e-12, ("rise", 1): 35e-12, ("fall", 0): 30e-12, ("fall", 1): 10e-12}
     monkeypatch.setattr(flop, "clock_to_q", lambda ctx, cases: [early[old] for _, old, _, _, _ in cases])
-    monkeypatch.setattr(flop, "hold_time", lambda ctx, edge, old, cq, bias: holds[(edge, old)])
+    monkeypatch.setattr(flop, "hold_times", lambda ctx, searches: [holds[(edge, old)] for edge, old, _, _ in searches])
     flop.bench_race(context())
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["margin_ps"]) == pytest.approx(60 - 35)
