@@ -16,3 +16,18 @@ CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 la
 The deck runs on the array and on the kit's library and the sign-off run are printed together by `.ci/run`, as 189 s with pytest on 8 cores and 181 s on 2, so they took about 55 s and 70 s. Within the sign-off run the longest checks were the kit's DRC on the six layouts (8 s on 8 cores, 22 s on 2), the abutment array of the sign-off command (9 s and 21 s) and the three planted faults (10 s and 17 s). Each fault rebuilds only what its patch touches and runs one deck on the array.
 
 The deck cases take most of the time now. Each runs KLayout once per rule, about 2.5 s a run, one after another on one core, so their time does not depend on the core count. Characterisation and the routed block will take the largest share once they exist, and their lines will be measured in the same way when they are built.
+
+## With the flip-flop benches
+
+The schematic benches of skb_decpff_1 (`doc/decpff.md`) added the largest step so far. On a clean clone of commit a961014 with an empty HOME and 8 cores, `.ci/run` took 10 min 16 s: venvs 39 s, build 11 s, tests, decks and sign-off 566 s, of which pytest took 139 s (218 passed, 1 xfailed). Within the sign-off run the spec check took 373 s. Its benches hold most of the run's 48 min of CPU time: a run of the spec check alone, before the set-up grid was widened to 400 ps, took 38 min of CPU time. The benches run side by side, each with a pool of one ngspice process per core, so the kit's DRC (202 s) and the abutment array (183 s) ran some twenty times slower than before beside them.
+
+| Bench | Corners | Transients per corner |
+| --- | --- | --- |
+| decpff_paths | tt | about 240 |
+| decpff_timing | tt, ss | about 240 |
+| decpff_race | tt, ss, ff | 132, in ten batches |
+| decpff_window | ss | 20 |
+| decpff_function | tt, ss, ff | 5 |
+| decpff_precharge | tt, ss, ff | 1 |
+
+That is about 1,400 transients, mostly of 1.8 ns at a 1 ps step. The run was not repeated on 2 cores. With its 48 min of CPU time spread over two cores, the whole CI would take some 30 min, which still closes, but characterisation is not counted in that yet. The first step to cut by count is the set-up grid of decpff_paths and decpff_timing (51 points for each edge and data value).
