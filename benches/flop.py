@@ -20,7 +20,7 @@ CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125), "ff": ("ff", 1.32, -4
 # bias points as (name, VPW, VNW above VDD); forward bias is VPW above VSS or VNW below VDD
 BIAS = [("zero", 0.0, 0.0), ("reverse", -0.4, 0.4), ("forward", 0.05, -0.05),
         ("nmos_reverse", -0.4, -0.05), ("pmos_reverse", 0.05, 0.4)]
-RACE_BIAS = BIAS[:int(os.environ.get("RACE_BIAS_POINTS", 3))]
+RACE_BIAS = BIAS
 
 # stated set-up times of skb_decpff_1 in ps, the data edge before the clock edge
 SETUP = {"rise": 350.0, "fall": 350.0}
@@ -125,7 +125,7 @@ def ramps(start, changes, vdd):
     return pwl(points)
 
 
-def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=False, drivers=False):
+def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=False, drivers=False, light=False):
     flop, vdd = ctx.flop, ctx.vdd
     _, vpw, vnw = bias
     lines = [f"* {flop.name} bench", ctx.header, f".include {ctx.netlist}", f".include {LOAD_SPICE}",
@@ -141,7 +141,12 @@ def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=Fa
     else:
         lines += [f"vclk CLK 0 {clock}", f"vd D 0 {data}"]
     lines.append(f"xdut {flop.ports} {flop.name}")
-    lines += [f"xload{index} Q load{index} VDD VSS VDD VSS skb_inv_1" for index in range(LOAD)]
+    if light:
+        # the next stage of a shift register: its D on Q, its clock held
+        nodes = {"D": "Q", "CLK": "VSS", "Q": "next_q"}
+        lines.append(f"xnext {' '.join(nodes.get(port, port) for port in flop.ports.split())} {flop.name}")
+    else:
+        lines += [f"xload{index} Q load{index} VDD VSS VDD VSS skb_inv_1" for index in range(LOAD)]
     vectors = ["v(CLK)", "v(D)", "v(Q)"] + [f"v(xdut.{node})" for node in probes]
     if supplies:
         vectors += ["i(vdd)"] + (["i(vnw)", "i(vpw)"] if flop.bias else [])
@@ -259,13 +264,14 @@ def edge_clock(flop, edge, vdd):
     return ramps(start, [(at - half, 1 - start), (at, start)], vdd)
 
 
-def capture_job(ctx, edge, old, setup, hold=None, bias=BIAS[0]):
+def capture_job(ctx, edge, old, setup, hold=None, bias=BIAS[0], light=False):
     at = ctx.flop.edge_time
     changes = [(at - setup, 1 - old)]
     if hold is not None:
         changes.append((at + hold, old))
     probes = [ctx.flop.window[edge]] if ctx.flop.window else []
-    return deck(ctx, edge_clock(ctx.flop, edge, ctx.vdd), ramps(old, changes, ctx.vdd), at + AFTER, bias, probes)
+    return deck(ctx, edge_clock(ctx.flop, edge, ctx.vdd), ramps(old, changes, ctx.vdd), at + AFTER, bias, probes,
+                light=light)
 
 
 def judge_capture(ctx, wave, old):
@@ -282,9 +288,9 @@ def judge_capture(ctx, wave, old):
     return toward[-1] - at
 
 
-def clock_to_q(ctx, cases):
+def clock_to_q(ctx, cases, light=False):
     """cases: (edge, old, setup, hold, bias); returns clock-to-Q in s or None, in order."""
-    jobs = [capture_job(ctx, edge, old, setup, hold, bias) for edge, old, setup, hold, bias in cases]
+    jobs = [capture_job(ctx, edge, old, setup, hold, bias, light) for edge, old, setup, hold, bias in cases]
     waves = run_all(ctx, jobs)
     return [judge_capture(ctx, wave, case[1]) for wave, case in zip(waves, cases)]
 
@@ -445,7 +451,7 @@ def hold_times(ctx, searches):
     def passes(points):
         cases = [(edge, old, ctx.flop.early, point, bias) for (edge, old, _, bias), point in zip(searches, points)]
         return [cq is not None and cq <= PUSHOUT * early
-                for cq, (_, _, early, _) in zip(clock_to_q(ctx, cases), searches)]
+                for cq, (_, _, early, _) in zip(clock_to_q(ctx, cases, light=True), searches)]
 
     lows, highs = [HOLD_RANGE[0]] * len(searches), [HOLD_RANGE[1]] * len(searches)
     for (edge, _, _, bias), at_low, at_high in zip(searches, passes(lows), passes(highs)):
@@ -463,7 +469,9 @@ def hold_times(ctx, searches):
 
 def bench_race(ctx):
     groups = [(bias, edge) for bias in RACE_BIAS for edge in ctx.flop.edges]
-    early = clock_to_q(ctx, [(edge, old, ctx.flop.early, None, bias) for bias, edge in groups for old in (0, 1)])
+    # the least clock-to-Q is the one into the lightest load, one D input of the next stage
+    early = clock_to_q(ctx, [(edge, old, ctx.flop.early, None, bias) for bias, edge in groups for old in (0, 1)],
+                       light=True)
     searches = []
     for index, (bias, edge) in enumerate(groups):
         pair = early[2 * index: 2 * index + 2]

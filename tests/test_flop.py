@@ -141,7 +141,7 @@ def test_push_out_bound_never_met_fails():
 
 def fake_clock_to_q(limit):
     """Captures with an early-data clock-to-Q of 80 ps when D returns at least `limit` after the edge."""
-    def clock_to_q(ctx, cases):
+    def clock_to_q(ctx, cases, light=False):
         return [80e-12 if hold is None or hold >= limit else None for _, _, _, hold, _ in cases]
     return clock_to_q
 
@@ -155,7 +155,7 @@ def test_hold_bisection_lands_within_its_resolution(monkeypatch):
 
 def test_side_by_side_searches_keep_their_own_limits(monkeypatch):
     limits = {0: 57e-12, 1: -40e-12}
-    def clock_to_q(ctx, cases):
+    def clock_to_q(ctx, cases, light=False):
         return [80e-12 if hold >= limits[old] else None for _, old, _, hold, _ in cases]
     monkeypatch.setattr(flop, "clock_to_q", clock_to_q)
     searches = [("rise", 0, 80e-12, flop.BIAS[0]), ("rise", 1, 80e-12, flop.BIAS[0])]
@@ -175,7 +175,7 @@ def test_race_takes_fastest_clock_to_q_and_longest_hold(monkeypatch, capsys, ord
     monkeypatch.setattr(flop, "RACE_BIAS", flop.BIAS[:1])
     early = {0: order[0], 1: order[1]}
     holds = {("rise", 0): 20e-12, ("rise", 1): 35e-12, ("fall", 0): 30e-12, ("fall", 1): 10e-12}
-    monkeypatch.setattr(flop, "clock_to_q", lambda ctx, cases: [early[old] for _, old, _, _, _ in cases])
+    monkeypatch.setattr(flop, "clock_to_q", lambda ctx, cases, light=False: [early[old] for _, old, _, _, _ in cases])
     monkeypatch.setattr(flop, "hold_times", lambda ctx, searches: [holds[(edge, old)] for edge, old, _, _ in searches])
     flop.bench_race(context())
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
