@@ -47,11 +47,13 @@ def source(name, node, start, changes, vdd):
     return f"{name} {node} 0 PWL({' '.join(points)})"
 
 
-def cell_lines(vdd, netlist):
-    return [f".include {netlist}", f".include {ROOT / 'spice/skb_inv_1.spice'}",
-            f"vdd VDD 0 {vdd}", "vss VSS 0 0", f"vnw VNW 0 {vdd}", "vpw VPW 0 0",
-            "xdut D CLK Q VDD VSS VNW VPW skb_decpff_1"] + [
-            f"xload{index} Q load{index} VDD VSS VDD VSS skb_inv_1" for index in range(4)]
+def cell_lines(vdd, netlist, next_stage=False):
+    lines = [f".include {netlist}", f".include {ROOT / 'spice/skb_inv_1.spice'}",
+             f"vdd VDD 0 {vdd}", "vss VSS 0 0", f"vnw VNW 0 {vdd}", "vpw VPW 0 0",
+             "xdut D CLK Q VDD VSS VNW VPW skb_decpff_1"]
+    if next_stage:
+        return lines + ["xnext Q VSS next_q VDD VSS VNW VPW skb_decpff_1"]
+    return lines + [f"xload{index} Q load{index} VDD VSS VDD VSS skb_inv_1" for index in range(4)]
 
 
 def t_d(args):
@@ -112,7 +114,7 @@ def hold(args):
         data = [(edge - early, 1)]
         if offset is not None:
             data.append((edge + args.hold * 1e-12 + offset * 1e-12, 0))
-        lines = [f"* hold second opinion, {name}", head] + cell_lines(vdd, args.netlist) + [
+        lines = [f"* hold second opinion, {name}", head] + cell_lines(vdd, args.netlist, next_stage=True) + [
             source("vclk", "CLK", 0, [(edge - 1.0e-9, 1), (edge, 0)], vdd), source("vd", "D", 1, [(0.1e-9, 0)] + data, vdd),
             ".tran 1p 1.8n",
             f".meas tran cq trig v(CLK) val={vdd / 2} fall=1 targ v(Q) val={vdd / 2} rise=last",

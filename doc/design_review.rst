@@ -218,8 +218,9 @@ are those of the skbias architecture unless another document is given.
        bias range and at a fast corner. The extracted shiftreg8 is
        simulated to show that it shifts correctly.
      - A specification row and a shift bench on the block, when built.
-     - The row decpff_race_margin passes on the schematic: 33.7, 28.3 and
-       28.4 ps at tt, ss and ff (bench decpff_race). Without a delay on D
+     - The row decpff_race_margin passes on the schematic: 32.9, 37.9 and
+       23.5 ps at tt, ss and ff, with Q driving the next stage's D input
+       (bench decpff_race). Without a delay on D
        the margin was near -20 ps however the stacks were sized, so the cell
        now carries two inverters on D (``doc/decpff.md``). Pending for the
        extracted netlist and the block's shift bench.
@@ -318,8 +319,8 @@ are those of the skbias architecture unless another document is given.
      - The extracted block is simulated at tt, ss and ff.
      - The block's shift bench.
      - Not built yet, pending as ``todo:bench:shiftreg8_shift``. On the
-       schematic the race margin is least at ss (28.3 ps), with ff at
-       28.4 ps.
+       schematic the race margin is least at ff (23.5 ps), as the review
+       expected.
    * - 21
      - The push-out bound applied to the t_D search as well. For dfrbpq_1
        at tt the D-to-Q minimum lies where clock-to-Q is 13 % above its
@@ -338,6 +339,82 @@ Two points that look like faults are not, as the first review found. The
 two balanced paths of the flip-flop move apart by only about 3 % from tt to
 ss. Magic ties the body of a tapless cell to a VPW tap a few micrometres
 away inside the same p-well, which is what the skbias architecture expects.
+
+Review of the flip-flop schematic
+---------------------------------
+
+The schematic of skb_decpff_1 departs from a plain reading of the paper in
+two places: two inverters delay D, and the window devices of the Q reset
+stack sit next to Q with Mn10 at the bottom (``doc/decpff.md``). One
+reviewer looked for failing cases that these changes bring, with the plan,
+the paper, ``doc/decpff.md``, the schematic and ``benches/flop.py``, and
+simulated each case with the project's benches or small decks of their own.
+Every row below was simulated.
+
+.. list-table:: Failing cases in the flip-flop schematic
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - \#
+     - Case
+     - Severity
+     - Fix
+     - Status
+   * - F1
+     - The race bench took clock-to-Q into its load of four skb_inv_1, but
+       in a shift register Q drives one D input. Two cells in a chain at ff
+       with forward bias dropped a bit at 22 ps of clock skew, while the
+       bench reported a margin of 28.4 ps.
+     - serious
+     - The race bench now takes clock-to-Q and hold into one D input of
+       the next stage.
+     - Fixed. The margin now reads 23.5 ps at ff, against the 21 ps of
+       skew that the reviewer's chain still passed.
+   * - F2
+     - With Q = 1, a D pulse to 0 that returns at the stated set-up leaves
+       S_N part way down at the edge, because it can fall back only
+       through Mn1 and Mn9 (0.15 um). At ss with reverse bias Q dips to
+       0.84 V at 350 ps of set-up and the bit is lost at 100 ps. No bench
+       tries this arc.
+     - moderate
+     - Widen Mn9 (0.6 um gave a dip to 0.94 V at the falling edge), or
+       state a set-up that covers the arc.
+     - Open, listed as ``todo:case:decpff_d_pulse_q_high``.
+   * - F3
+     - The new stack order adds its own charge sharing: with S_N low long
+       before the edge, the same pulse still dips Q to 0.96 V (1.08 V with
+       the paper's order), and Q moves 49 to 60 mV where it must hold at
+       ss, against 36 to 40 mV.
+     - minor
+     - Compare both orders under that stimulus before the layout.
+     - Open, with F2.
+   * - F4
+     - The stack order slows the D-falling path by about 20 ps at tt (237
+       against 218 ps least D-to-Q), while it shortens the falling-edge
+       clock-to-Q with early data (74 against 83 ps), which helps the
+       race.
+     - moderate
+     - State the trade.
+     - Stated in ``doc/decpff.md``.
+   * - F5
+     - A 250 ps D pulse across the edge leaves Q near mid-rail for hundreds
+       of ps at ss, with only the keeper to resolve it. This violates
+       set-up and hold, so it is expected.
+     - minor
+     - The cell is not meant for synchronisers.
+     - Noted in ``doc/decpff.md``.
+   * - F6
+     - The race bench swept three of the five bias points. At ff the
+       nmos_reverse point was within one hold step of the worst.
+     - minor
+     - Sweep all five.
+     - Fixed.
+
+The reviewer found sound: the path balance at ss with reverse bias (2.45 %),
+the keeper over a 50 ns phase at ss, 125 C and forward bias (Q moves at most
+25 mV), two-stage chains with 20 ps of skew at the sf and fs corners, and an
+eight-stage chain that shifts with no error at ss with reverse bias and at ff
+with forward bias and 15 ps of skew per stage.
 
 Review of the template as drawn
 -------------------------------

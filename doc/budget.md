@@ -19,15 +19,15 @@ The deck cases take most of the time now. Each runs KLayout once per rule, about
 
 ## With the flip-flop benches
 
-The schematic benches of skb_decpff_1 (`doc/decpff.md`) added the largest step so far. On a clean clone of commit a961014 with an empty HOME and 8 cores, `.ci/run` took 10 min 16 s: venvs 39 s, build 11 s, tests, decks and sign-off 566 s, of which pytest took 139 s (218 passed, 1 xfailed). Within the sign-off run the spec check took 373 s. Its benches hold most of the run's 48 min of CPU time: a run of the spec check alone, before the set-up grid was widened to 400 ps, took 38 min of CPU time. The benches run side by side, each with a pool of one ngspice process per core, so the kit's DRC (202 s) and the abutment array (183 s) ran some twenty times slower than before beside them.
+The schematic benches of skb_decpff_1 (`doc/decpff.md`) added the largest step so far. On a clean clone of commit dbfa203 with an empty HOME and 8 cores, `.ci/run` took 12 min 11 s: venvs 32 s, build 11 s, tests, decks and sign-off 689 s, of which pytest took 146 s (218 passed, 1 xfailed). The run used 67 min of CPU time. Within the sign-off run the spec check took 493 s, and its benches hold most of that CPU time: a run of the spec check alone, before the set-up grid was widened to 400 ps and the race bench to five bias points, took 38 min. The benches run side by side, each with a pool of one ngspice process per core, so the kit's DRC (88 s) and the abutment array (182 s) ran ten to twenty times slower than before beside them.
 
 | Bench | Corners | Transients per corner |
 | --- | --- | --- |
 | decpff_paths | tt | about 240 |
 | decpff_timing | tt, ss | about 240 |
-| decpff_race | tt, ss, ff | 132, in ten batches |
+| decpff_race | tt, ss, ff | 220, in ten batches |
 | decpff_window | ss | 20 |
 | decpff_function | tt, ss, ff | 5 |
 | decpff_precharge | tt, ss, ff | 1 |
 
-That is about 1,400 transients, mostly of 1.8 ns at a 1 ps step. The run was not repeated on 2 cores. With its 48 min of CPU time spread over two cores, the whole CI would take some 30 min, which still closes, but characterisation is not counted in that yet. The first step to cut by count is the set-up grid of decpff_paths and decpff_timing (51 points for each edge and data value).
+That is about 1,600 transients, mostly of 1.8 ns at a 1 ps step. The run was not repeated on 2 cores. With its 67 min of CPU time spread over two cores, the whole CI would take some 35 min, which still closes, but characterisation is not counted in that yet. The first step to cut by count is the set-up grid of decpff_paths and decpff_timing (51 points for each edge and data value).

@@ -51,7 +51,7 @@ The text leaves these points open, and we chose as follows.
 - **Window generator.** The text says that the rising-edge window is set by inv1, inv2 and the NAND, and the falling-edge window by the NAND, inv3 and inv4. We enumerated every way of connecting one two-input NAND and four inverters to CLK, with an evaluation stack of the form A and (B or C) as the text's Mn2 with Mn3 or Mn4 implies, in a unit-delay model. No arrangement makes both windows exactly as the text reads, because a NAND output that rises on the falling edge cannot reach a signal that falls on it through two more inversions. Among those with equal windows we took nd = CLK nand ck2, window = nd and (CLK or ck4), with ck4 the clock through four inverters in a chain. Both windows are then three gate delays wide in the unit model: the NAND opens the falling-edge window and inv3 and inv4 extend its close beyond inv2.
 - **Pre-charge network.** "The path through either Mp1 or Mp3, Mp4" is read as Mp1 in parallel with Mp3 and Mp4 in series, with the same gates as Mn2, Mn3 and Mn4, so it is the complement of the evaluation stack. Mp2, gated by Q, puts it in series with VDD, which makes the pre-charge conditional. The text does not name Mp2, Mp5 or Mn8, and we gave those names to the Q condition and the keeper feedback.
 - **Mn9** sits from the node below Mn1 to VSS, gated by Q, so that S_N = !D through Mp7, Mn1 and Mn9 while Q is high.
-- **Order in the Q stack.** The paper lists the reset path as Mn10-Mn5-Mn6. We put the window devices next to Q and Mn10 at the bottom. With Mn10 on top, Q is joined to the discharged stack nodes after a falling-edge window (nd high, CLK and ck4 low) whenever S_N rises, and loses up to a third of its swing.
+- **Order in the Q stack.** The paper lists the reset path as Mn10-Mn5-Mn6. We put the window devices next to Q and Mn10 at the bottom. With Mn10 on top, Q is joined to the discharged stack nodes after a falling-edge window (nd high, CLK and ck4 low) whenever S_N rises, and loses up to a third of its swing. The order costs about 20 ps on the D-falling path at tt (a least D-to-Q of 237 ps against 218 ps with Mn10 on top), because Mn10 switches last and must also discharge the stack nodes, and it gains about 9 ps of falling-edge clock-to-Q with early data, which the race margin needs. It still shares some charge: a D pulse that returns shortly before the edge moves Q by up to 0.24 V (review F3).
 - **Keeper.** The text only implies one. A plain keeper (inverter and feedback pair) was used, with a high trip point, so that a falling Q is not pulled back.
 - **D delay**, described above, is ours.
 
@@ -76,18 +76,18 @@ The benches sweep five bias points: zero, both wells reverse biased by 0.4 V (VP
 | --- | --- | --- | --- |
 | decpff_paths | both path delays at both edges, mismatch_pct | tt | about 240: a 10 ps grid from -100 to 400 ps for each edge and data edge, then four halving steps around each least D-to-Q |
 | decpff_window | capture_margin_ps | ss | 20: five bias points, two edges, two data values, D at the stated set-up |
-| decpff_race | margin_ps, cq_ps, hold_ps | tt, ss, ff | 132: three bias points (zero, both reverse, both forward), two edges, two data values, a hold bisection of eight steps |
+| decpff_race | margin_ps, cq_ps, hold_ps | tt, ss, ff | 220: five bias points, two edges, two data values, a hold bisection of eight steps, with Q driving one D input of a second skb_decpff_1 as in a shift register |
 | decpff_function | errors | tt, ss, ff | 5: one sequence of 17 edges at each bias point |
 | decpff_precharge | S_N transitions while D = Q = 1, while D toggles, while D = Q = 0 | tt, ss, ff | 1 |
 | decpff_timing | t_D, both optimal set-ups, both clock-to-Q and their push-out, the 10 % set-ups | tt, ss | about 240, as decpff_paths |
 
-A capture is a Q that ends within 10 % of its rail and whose clock-to-Q is at most 10 % above its value with early data (500 ps of set-up). Hold is the least time after the edge at which D may return to its old value and still give a capture. The t_D search follows the paper and asks only for a correct Q: t_D = max(t_DC,f + t_CQ,r, t_DC,r + t_CQ,f), least over every sampled pair of set-up times, where each clock-to-Q is the slower of the two data values. It then reports the push-out at the optimum.
+Every bench but the race bench loads Q with four skb_inv_1. The race is between one stage and the next in a shift register, so there Q drives one D input of a second skb_decpff_1: the lighter load gives the least clock-to-Q. A capture is a Q that ends within 10 % of its rail and whose clock-to-Q is at most 10 % above its value with early data (500 ps of set-up). Hold is the least time after the edge at which D may return to its old value and still give a capture. The t_D search follows the paper and asks only for a correct Q: t_D = max(t_DC,f + t_CQ,r, t_DC,r + t_CQ,f), least over every sampled pair of set-up times, where each clock-to-Q is the slower of the two data values. It then reports the push-out at the optimum.
 
 The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`). They are the least set-ups at which both data values keep their clock-to-Q within 10 % at ss over the bias range, 340 ps at full reverse bias, rounded up. The characteriser will replace them with its own tables.
 
 ## Results
 
-The figures come from the sign-off run of `make test` on the commit that adds this note (the logs are in build/signoff/skbias/spec), on the schematic. Where a row names `benches/flop.py` run on its own, it is the same code on the same netlist.
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit dbfa203 (its logs are in build/signoff/skbias/spec), on the schematic. Where a row names `benches/flop.py` run on its own, it is the same code on the same netlist.
 
 | Figure | Corner | Value | Limit |
 | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ The figures come from the sign-off run of `make test` on the commit that adds th
 | path delay, D falling (worse edge) | tt | 239.0 ps | |
 | path mismatch | tt | 2.42 % | at most 5 % |
 | capture margin, least over edges, data and bias | ss | 13.8 ps (falling edge, D = 1, PMOS reverse biased) | at least 10 ps |
-| race margin, least over edges and bias | tt / ss / ff | 33.7 / 28.3 / 28.4 ps (falling edge, forward bias) | at least 20 ps |
+| race margin into the next stage, least over edges and bias | tt / ss / ff | 32.9 / 37.9 / 23.5 ps (falling edge; NMOS reverse biased at tt and ss, forward bias at ff) | at least 20 ps |
 | function errors | tt, ss, ff | 0 | 0 |
 | S_N transitions with D = Q = 1 over ten edges | tt, ss, ff | 0 | 0 |
 | S_N transitions with D toggling over ten edges | tt, ss, ff | 10 | |
@@ -125,7 +125,7 @@ Each kind of figure was compared once with a plain ngspice deck written by `benc
 | clock-to-Q with early data, falling edge, tt | 155.1 ps | 155.1 ps |
 | rising-edge window at tt (CLK to nd falling) | 147.6 ps in the cell, from the plain deck of the capture margin run at tt | 124.4 ps as the sum of inv1 (22.5), inv2 (54.1) and the NAND (47.8), each alone with its own gate load and a 30 ps input ramp. The cell's own slower edges account for the rest. |
 | capture margin, ss, rising edge, D = 1, zero bias | 48.5 ps (clock-to-Q 179.1, close 227.6) | 48.4 ps |
-| hold, tt, falling edge, zero bias | 39.1 ps | D back 5 ps earlier loses the bit, 5 ps later keeps it |
+| hold into the next stage, tt, falling edge, zero bias | 21.9 ps | D back 4 ps earlier loses the bit, 4 ps later keeps it |
 | clock energy per bit, tt | 15.4 fJ | 13.8 fJ from CLK's own capacitance (19.1 fF, charge over swing) times VDD squared over two edges per period. The driver's own capacitance makes up the rest. |
 
 The path delays are least D-to-Q values of the same curves that the t_D search samples, so the t_D comparison covers them. The pre-charge count with D toggling (10 over ten edges) agrees with a hand count: each edge changes Q, and S_N moves once for each change of Q.
@@ -141,4 +141,6 @@ Liberty for this cell must load D on both edges. `clocked_on_also` is not used, 
 
 ## What waits for the layout
 
-Every specification row above passes on the schematic and stays pending on the extracted netlist until the cell is drawn. The margins are thin where the plan expected them to be: 3.8 ps above the capture limit and 8.3 ps above the race limit. Extraction will move both, the window's inverters and the D delay most, because they are small devices with long wires. The layout should keep the window nodes nd and ck4 and the output Q short, and the next issue re-runs these benches on the extracted netlist.
+Every specification row above passes on the schematic and stays pending on the extracted netlist until the cell is drawn. The margins are thin where the plan expected them to be: 3.8 ps above the capture limit at ss and 3.5 ps above the race limit at ff. Extraction will move both, the window's inverters and the D delay most, because they are small devices with long wires. The layout should keep the window nodes nd and ck4 and the output Q short, and the next issue re-runs these benches on the extracted netlist.
+
+One arc is not covered by any bench yet (review F2, `todo:case:decpff_d_pulse_q_high`). With Q = 1, a D pulse to 0 that returns at the stated set-up leaves S_N part way down, because it can fall back only through Mn1 and the narrow Mn9, and Q dips to 0.84 V at ss with reverse bias. A wider Mn9 is the likely fix. A D pulse of about 250 ps across the edge can leave Q near mid-rail for hundreds of ps before the keeper resolves it, so the cell is not meant for synchronisers.
