@@ -305,13 +305,11 @@ def ps(seconds):
     return seconds * 1e12
 
 
-def data_to_q_curves(ctx, bias=BIAS[0], extra=()):
+def data_to_q_curves(ctx, bias=BIAS[0]):
     """Clock-to-Q over the set-up grid, for each edge and old value: {(edge, old): {setup: cq or None}}."""
-    setups = sorted(set(ctx.flop.setups) | set(extra) | {ctx.flop.early})
-    cases = [(edge, old, setup, None, bias) for edge in ctx.flop.edges for old in (0, 1) for setup in setups]
-    curves = {}
-    for case, cq in zip(cases, clock_to_q(ctx, cases)):
-        curves.setdefault((case[0], case[1]), {})[case[2]] = cq
+    curves = {(edge, old): {} for edge in ctx.flop.edges for old in (0, 1)}
+    setups = sorted(set(ctx.flop.setups) | {ctx.flop.early})
+    add_points(ctx, curves, [(edge, setup) for edge in ctx.flop.edges for setup in setups], bias)
     return curves
 
 
@@ -502,7 +500,8 @@ def function_pattern():
     """D at each edge, from the first (rising) one, so that every edge sees every pair of old and new values."""
     pattern = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0]
     seen = {(index % 2, pattern[index - 1], pattern[index]) for index in range(1, len(pattern))}
-    assert len(seen) == 8, seen
+    if len(seen) != 8:
+        raise BenchError(f"the function pattern covers only {len(seen)} of 8 edge and data cases")
     return pattern
 
 

@@ -278,3 +278,17 @@ def test_refine_halves_the_step_around_each_centre(monkeypatch):
     steps = [max(setup for _, setup in wanted) - 100e-12 for wanted in added]
     assert steps == pytest.approx([flop.STEP / 2 ** (index + 1) for index in range(flop.REFINE)])
     assert all(len(wanted) == 2 for wanted in added)
+
+
+def test_grid_samples_both_data_values_at_every_set_up(monkeypatch):
+    seen = []
+    def clock_to_q(ctx, cases, light=False):
+        seen.extend(cases)
+        return [100e-12] * len(cases)
+    monkeypatch.setattr(flop, "clock_to_q", clock_to_q)
+    ctx = SimpleNamespace(vdd=VDD, flop=flop.FLOPS["skb_decpff_1"], corner="tt")
+    curves = flop.data_to_q_curves(ctx)
+    count = len(set(ctx.flop.setups) | {ctx.flop.early})
+    assert sorted(curves) == [("fall", 0), ("fall", 1), ("rise", 0), ("rise", 1)]
+    assert all(len(curve) == count for curve in curves.values())
+    assert len(seen) == 4 * count
