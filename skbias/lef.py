@@ -14,6 +14,8 @@ HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VNW": "POWER", "VSS": "GROUND", "VPW": "GROUND"}
 RAILS = {"VDD", "VSS"}
+# obstructions above Metal1, bottom up as the kit's own cells list them
+UPPER = ["Via1", "Metal2"]
 
 # OpenROAD's tapcell takes the endcap master by name for both row ends and mirrors it on the right; its
 # LEF reader refuses a bare CLASS ENDCAP and reads ENDCAP PRE as an endcap master.
@@ -44,19 +46,20 @@ def read_ports(path, name):
     return [(port, netlist.directions[port]) for port in netlist.ports]
 
 
-def boxes(region, where):
+def boxes(region, where, layer="Metal1"):
     """Sorted (left, bottom, right, top) in dbu of a Manhattan region."""
     found = []
     for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_simple).each():
         if not piece.is_box():
-            raise LefError(f"{where}: Metal1 at {piece.bbox().to_dtype(0.001)} is not Manhattan")
+            raise LefError(f"{where}: {layer} at {piece.bbox().to_dtype(0.001)} is not Manhattan")
         box = piece.bbox()
         found.append((box.left, box.bottom, box.right, box.top))
     return sorted(found)
 
 
 def read_cell(path, name, ports, kit):
-    """(boundary box, {port: pin boxes}, obstruction boxes) of the cell's Metal1."""
+    """(boundary box, {port: pin boxes}, {layer: obstruction boxes}): pins on Metal1, obstructions on Metal1 and
+    on every layer above it that the cell draws."""
     path = Path(path)
     where = f"{path}: {name}"
     layout = db.Layout()
@@ -115,7 +118,10 @@ def read_cell(path, name, ports, kit):
             raise LefError(f"{where}: the Metal1.pin shape of pin {port} reaches past Metal1.drawing")
         pins[port] = boxes(pin, where)
         covered += pin
-    return outline, pins, boxes(drawing - covered, where)
+    obstructions = {"Metal1": boxes(drawing - covered, where)}
+    for layer in UPPER:
+        obstructions[layer] = boxes(region(f"{layer}.drawing"), where, layer)
+    return outline, pins, obstructions
 
 
 def rects(boxes, indent):
@@ -141,8 +147,12 @@ def macro(name, gds, spice, kit, site):
         if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {layer} ;", *rects(pins[port], "        "), "    END", f"  END {port}"]
-    if obstructions:
-        lines += ["  OBS", f"    LAYER {layer} ;", *rects(obstructions, "      "), "  END"]
+    drawn = [(drawn_layer, found) for drawn_layer, found in obstructions.items() if found]
+    if drawn:
+        lines.append("  OBS")
+        for drawn_layer, found in drawn:
+            lines += [f"    LAYER {drawn_layer} ;", *rects(found, "      ")]
+        lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
 

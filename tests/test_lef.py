@@ -109,6 +109,40 @@ def test_rebuild_is_identical(gds, kit):
     assert write("skb_nand2_1", gds, kit) == write("skb_nand2_1", gds, kit)
 
 
+# Metal2 and Via1
+
+def obstruction_layers(text):
+    """{layer: rects in dbu} of the OBS block, in file order."""
+    found, current = {}, None
+    for line in text[text.index("\n  OBS\n"):].splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = found.setdefault(words[1], [])
+        elif words[:1] == ["RECT"]:
+            current.append(db.Box(*(round(float(word) * 1000) for word in words[1:5])))
+    return found
+
+
+def test_metal2_and_via1_obstructions(kit, template, tmp_path):
+    text = (ROOT / "cells/skb_inv_1/skb_inv_1.stick").read_text() + "wire2 Y 1:6 1:9\nvia Y 1:9\n"
+    shapes, _ = compile_stick(parse(ROOT / "cells/skb_inv_1/skb_inv_1.stick", text), kit, template)
+    shapes.write("skb_inv_1", tmp_path / "skb_inv_1.gds")
+    found = obstruction_layers(write("skb_inv_1", tmp_path, kit))
+    assert list(found) == ["Metal1", "Via1", "Metal2"]
+    layout = db.Layout()
+    layout.read(str(tmp_path / "skb_inv_1.gds"))
+    for layer in ("Via1", "Metal2"):
+        drawing = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer(f"{layer}.drawing"))))
+        assert not drawing.is_empty()
+        assert (drawing.merged() ^ db.Region(found[layer])).is_empty(), layer
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_metal1_only_obstructions(gds, kit, name):
+    text = write(name, gds, kit)
+    assert "LAYER Metal2" not in text and "LAYER Via1" not in text
+
+
 # Faults in the layout
 
 @pytest.mark.parametrize("fault", ["dropped", "moved"])

@@ -35,6 +35,15 @@ pin B 1<<:4 1<<:6
 pin Y 2:7 4:7
 """
 
+# Two inverters side by side, the right one with strips of their own widths
+PAIR = """\
+cell case
+pmos 1.12 : VDD A Y | @0.80 Y B VDD
+nmos 0.74 : VSS A Y | @1.20 Y B VSS
+contact A 1 4 <<
+contact B 5 6 >>
+"""
+
 
 def edit(text, old, new):
     lines = text.splitlines()
@@ -59,10 +68,19 @@ def limit(kit, name):
     return nm(kit.rule(name))
 
 
+def moved_tracks(kit, folder, offset):
+    """The template with its Metal2 tracks at another offset."""
+    text = templates.TEMPLATE.read_text().replace("offset = 0.24 ", f"offset = {offset} ")
+    assert f"offset = {offset} " in text
+    path = folder / f"skbias_{offset}.toml"
+    path.write_text(text)
+    return templates.load(kit, path)
+
+
 # Parser errors
 
 PARSE_ERRORS = {
-    "unknown statement": (INVERTER + "via A 1 5\n", 8, "unknown statement"),
+    "unknown statement": (INVERTER + "strap A 1 5\n", 8, "unknown statement"),
     "even token count": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A"), 3, "odd count"),
     "bad point": (edit(INVERTER, "wire Y 2:n 2:p", "wire Y 2:n 2:q"), 5, "'2:q' is no point"),
     "diagonal step": (edit(INVERTER, "wire Y 2:n 2:p", "wire Y 2:n 0:6"), 5, "keeps its column or its track"),
@@ -73,6 +91,23 @@ PARSE_ERRORS = {
     "unequal rows": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A Y A VSS"), 3, "same column count"),
     "bad contact shift": (edit(INVERTER, "contact A 1 5 <<", "contact A 1 5 <>"), 4, "shift '<>'"),
     "shifted Metal2 point": (edit(INVERTER, "pin Y 2:4 2:8", "pin Y 2:5 t2<:5"), 7, "takes no shift"),
+    "width mark no number": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0,60 VSS A Y"), 3,
+                             "'@0,60' is no number"),
+    "width mark zero": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0 VSS A Y"), 3, "above 0"),
+    "width mark before ~": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0.60 ~ A Y"), 3,
+                            "'@0.60' must stand right before the first diffusion column of a strip"),
+    "width mark inside a strip": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A @0.60 Y"), 3,
+                                  "first diffusion column of a strip"),
+    "width mark before a gate": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS @0.60 A Y"), 3,
+                                 "first diffusion column of a strip"),
+    "width mark at the row end": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : VSS A Y @0.60"), 3,
+                                  "first diffusion column of a strip"),
+    "two width marks": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0.60 @0.70 VSS A Y"), 3,
+                        "'@0.60' must stand"),
+    "wire2 of one point": (INVERTER + "wire2 Y 2:5\n", 8, "write 'wire2 NET POINT POINT ...'"),
+    "via of two points": (INVERTER + "via Y 2:5 2:6\n", 8, "write 'via NET POINT [h]'"),
+    "via with a word other than h": (INVERTER + "via Y 2:5 x\n", 8, "write 'via NET POINT [h]'"),
+    "via on no point": (INVERTER + "via Y 2:q\n", 8, "'2:q' is no point"),
 }
 
 
@@ -100,10 +135,17 @@ COMPILE_ERRORS = {
     "no diffusion before gate": (edit(INVERTER, "pmos 1.12 : VDD A Y", "pmos 1.12 : . A Y"), 2,
                                  "no diffusion before it"),
     "Metal2 track outside": (edit(INVERTER, "pin Y 2:4 2:8", "pin Y 2:5 t3:5"), 7, "outside the cell"),
+    "width mark off grid": (edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0.743 VSS A Y"), 3,
+                            "width 0.743 is off the 5 nm grid"),
+    "wide strip near NWell": (edit(PAIR, "nmos 0.74 : VSS A Y | @1.20 Y B VSS", "nmos 0.74 : VSS A Y | @1.50 Y B VSS"),
+                              3, "from column 4 comes within nmosi.c"),
+    "gate contact near a wide strip": (edit(PAIR, "contact B 5 6 >>", "contact B 5 4 >>"), 5, "within Cnt.e"),
+    "via on a pin track": (edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5") + "via A 1<<:5\n", 8,
+                           "Metal2 comes within Mn.a/2 + Mn.b of the landing of pin A on Metal2 track 0"),
 }
 
 
-@pytest.mark.parametrize("text", [INVERTER, NAND2], ids=["inverter", "nand2"])
+@pytest.mark.parametrize("text", [INVERTER, NAND2, PAIR], ids=["inverter", "nand2", "pair"])
 def test_unedited_cases_compile(kit, template, text):
     compiled(text, kit, template)
 
@@ -251,15 +293,135 @@ def test_shapes_on_grid(kit, inverter):
 
 def test_pin_at_the_cell_side(kit, tmp_path):
     # Metal2 tracks moved 0.04 um left bring pin A's via landing within half of M1.b of the cell side
-    text = templates.TEMPLATE.read_text().replace("offset = 0.24 ", "offset = 0.20 ")
-    assert "offset = 0.20 " in text
-    path = tmp_path / "skbias.toml"
-    path.write_text(text)
-    moved = templates.load(kit, path)
+    moved = moved_tracks(kit, tmp_path, 0.20)
     with pytest.raises(StickError) as caught:
         compiled(edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5"), kit, moved)
     assert caught.value.line == 6 and "half of M1.b" in caught.value.text
     compiled(edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5"), kit, templates.load(kit))
+
+
+# Strip widths
+
+def shapes_by_layer(shapes):
+    return {layer: region(shapes, layer) for layer in shapes.boxes}, sorted(shapes.texts)
+
+
+def test_width_mark_of_the_row_width_changes_nothing(kit, template):
+    marked = edit(INVERTER, "nmos 0.74 : VSS A Y", "nmos 0.74 : @0.74 VSS A Y")
+    marked = edit(marked, "pmos 1.12 : VDD A Y", "pmos 1.12 : @1.12 VDD A Y")
+    plain, _ = compiled(INVERTER, kit, template)
+    layers, texts = shapes_by_layer(plain)
+    marked_layers, marked_texts = shapes_by_layer(compiled(marked, kit, template)[0])
+    assert layers.keys() == marked_layers.keys() and texts == marked_texts
+    for layer, shapes in layers.items():
+        assert (shapes ^ marked_layers[layer]).is_empty(), layer
+
+
+@pytest.fixture(scope="module")
+def pair(kit, template):
+    shapes, _ = compiled(PAIR, kit, template)
+    return {name: region(shapes, f"{name}.drawing") for name in ("Activ", "GatPoly", "Cont", "NWell")}
+
+
+@pytest.mark.parametrize("kind, widths", [("nmos", [0.74, 1.20]), ("pmos", [1.12, 0.80])])
+def test_strips_take_their_own_widths(pair, kind, widths):
+    gates = pair["GatPoly"] & pair["Activ"]
+    gates = gates.inside(pair["NWell"]) if kind == "pmos" else gates.outside(pair["NWell"])
+    boxes = sorted((gate.bbox() for gate in gates.each()), key=lambda box: box.left)
+    assert [box.height() for box in boxes] == [nm(width) for width in widths]
+
+
+def test_strips_of_their_own_width_keep_the_rules(kit, pair):
+    gates = pair["GatPoly"] & pair["Activ"]
+    assert gates.count() == 4
+    for gate in gates.each():
+        reach = db.Region(gate.bbox().enlarged(0, limit(kit, "Gat.c")))
+        assert (reach - pair["GatPoly"]).is_empty()
+    contacts = pair["Cont"].interacting(pair["Activ"])
+    assert (contacts - pair["Activ"]).is_empty()
+    assert pair["Activ"].enclosing_check(contacts, limit(kit, "Cnt.c")).is_empty()
+    assert pair["GatPoly"].separation_check(contacts, limit(kit, "Cnt.f")).is_empty()
+
+
+# Metal2 wires and vias
+
+def test_via_and_metal2_wire(kit, template):
+    shapes, compiler = compiled(INVERTER + "wire2 Y 2:5 2:8\nvia Y 2:5\n", kit, template)
+    via, metal2 = region(shapes, "Via1.drawing"), region(shapes, "Metal2.drawing")
+    size = limit(kit, "V1.a")
+    assert [(box.width(), box.height()) for box in (piece.bbox() for piece in via.each())] == [(size, size)]
+    x, low, high = compiler.x(2), 5 * nm(template.track_pitch), 8 * nm(template.track_pitch)
+    half, cover = limit(kit, "Mn.a") // 2, size // 2 + limit(kit, "V1.c1")
+    wire = db.Region(db.Box(x - half, low - half, x + half, high + half))
+    landing = db.Region(db.Box(x - cover, low - half, x + cover, low + half))
+    assert (metal2 ^ (wire + landing)).is_empty()
+
+
+@pytest.mark.parametrize("line, across", [("via Y 1:7", False), ("via Y 1:7 h", True)], ids=["default", "h"])
+def test_via_landings(kit, template, line, across):
+    shapes, _ = compiled(INVERTER + line + "\n", kit, template)
+    via = region(shapes, "Via1.drawing")
+    size = limit(kit, "V1.a")
+    side, end = size + 2 * limit(kit, "V1.c"), size + 2 * limit(kit, "V1.c1")
+    expected = {"Metal1": (end, side) if across else (side, end), "Metal2": (end, limit(kit, "Mn.a"))}
+    for layer, (width, height) in expected.items():
+        landing = region(shapes, f"{layer}.drawing").interacting(via).bbox()
+        assert (landing.width(), landing.height(), landing.center()) == (width, height, via.bbox().center()), layer
+
+
+# Each case is on its limit at the first offset and 5 nm past it at the second
+@pytest.mark.parametrize("line, within, beyond", [
+    ("wire2 A t0:4 t0:6", 0.205, 0.200),
+    ("via A t0:5", 0.25, 0.245),
+], ids=["wire2", "via"])
+def test_metal2_at_the_cell_side(kit, tmp_path, line, within, beyond):
+    shapes, _ = compiled(INVERTER + line + "\n", kit, moved_tracks(kit, tmp_path, within))
+    assert region(shapes, "Metal2.drawing").bbox().left == -(-limit(kit, "Mn.b") // 2)
+    with pytest.raises(StickError) as caught:
+        compiled(INVERTER + line + "\n", kit, moved_tracks(kit, tmp_path, beyond))
+    assert caught.value.line == 8 and "half of Mn.b to the cell side" in caught.value.text
+
+
+@pytest.mark.parametrize("line, within, beyond", [
+    ("wire2 Y 2>:4 2>:8", 0.20, 0.205),
+    ("via Y 2>:6", 0.155, 0.16),
+], ids=["wire2", "via"])
+def test_metal2_clears_the_pin_tracks(kit, tmp_path, line, within, beyond):
+    text = edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t1:5 1:5") + line + "\n"
+    moved = moved_tracks(kit, tmp_path, within)
+    shapes, _ = compiled(text, kit, moved)
+    track = nm(moved["metal2.offset"]) + nm(moved["metal2.pitch"])
+    metal2 = region(shapes, "Metal2.drawing")
+    assert metal2.bbox().left - track == limit(kit, "Mn.a") // 2 + limit(kit, "Mn.b")
+    with pytest.raises(StickError) as caught:
+        compiled(text, kit, moved_tracks(kit, tmp_path, beyond))
+    assert caught.value.line == 8
+    assert "within Mn.a/2 + Mn.b of the landing of pin A on Metal2 track 1" in caught.value.text
+
+
+# Stick points sit on 0.42 um tracks and never put a Metal2 edge 0.355 um from a landing,
+# so we place the box in the compiler ourselves
+def test_metal2_clears_the_landing_along_the_track(kit, template):
+    _, compiler = compiled(edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5"), kit, template)
+    x, y, width = nm(template["metal2.offset"]), 5 * nm(template.track_pitch), limit(kit, "Mn.a")
+    bottom = y + limit(kit, "V1.a") // 2 + limit(kit, "V1.c1") + limit(kit, "Mn.b")
+    compiler.metal2 = [((x - width // 2, bottom, x + width // 2, bottom + width), 8)]
+    compiler.pin_tracks()
+    compiler.metal2 = [((x - width // 2, bottom - 5, x + width // 2, bottom + width), 8)]
+    with pytest.raises(StickError) as caught:
+        compiler.pin_tracks()
+    assert caught.value.line == 8 and "within Mn.a/2 + Mn.b of the landing of pin A" in caught.value.text
+
+
+@pytest.mark.parametrize("first, second", [("t0:8 t2:8", "t0:3 t2:3"), ("t0:3 t2:3", "t0:8 t2:8")],
+                         ids=["above first", "below first"])
+def test_metal2_crosses_a_pin_track_on_one_side(kit, template, first, second):
+    text = edit(INVERTER, "pin A 1<<:4 1<<:6", "pin A t0:5 1<<:5") + f"wire2 N {first}\n"
+    compiled(text, kit, template)
+    with pytest.raises(StickError) as caught:
+        compiled(text + f"wire2 N {second}\n", kit, template)
+    assert caught.value.line == 9
+    assert "Metal2 crosses Metal2 track 0 both above and below the landing of pin A" in caught.value.text
 
 
 # Command line

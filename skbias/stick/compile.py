@@ -26,7 +26,7 @@ class Rules:
         rule, tpl = self.kit.rule, self.template
         names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.d",
                  "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.c", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.k",
-                 "V1.a", "V1.c1"]
+                 "V1.a", "V1.c", "V1.c1", "Mn.a", "Mn.b"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
         self.site = nm(tpl["site.width"])
@@ -66,6 +66,11 @@ class Rules:
     @property
     def diffusion_half(self):
         return self["Cnt.a"] // 2 + self["Cnt.c"]
+
+    @property
+    def via_cover(self):
+        """Half a Via1 with its end enclosure V1.c1, as far as a landing reaches along its length."""
+        return self["V1.a"] // 2 + self["V1.c1"]
 
     @property
     def half_pitch(self):
@@ -176,8 +181,10 @@ class Compiler:
         self.stick = stick
         self.rules = Rules(kit, template)
         self.shapes = Shapes(kit)
-        self.strips = {}
+        self.strips = {}         # by kind, then (bottom, top) by column
         self.bars = {}
+        self.landings = []
+        self.metal2 = []
 
     def fail(self, line, text):
         raise StickError(self.stick.path, line, text)
@@ -193,14 +200,7 @@ class Compiler:
         if stick.taps and stick.rows:
             self.fail(stick.taps[0][1], "a tap goes in a cell of its own, with no transistor rows")
         for kind, row in stick.rows.items():
-            width = nm(row.width)
-            if width % r.grid:
-                self.fail(row.line, f"width {row.width} is off the {r.grid} nm grid")
-            self.strips[kind] = r.strip(kind, width)
-        if "nmos" in self.strips and self.strips["nmos"][1] + r["nmosi.c"] > r.nwell_y:
-            self.fail(stick.rows["nmos"].line, "the nmos strip comes within nmosi.c of the NWell edge")
-        if "pmos" in self.strips and self.strips["pmos"][0] - r["NW.c"] < r.nwell_y:
-            self.fail(stick.rows["pmos"].line, "the pmos strip is not enclosed by NWell by NW.c")
+            self.strips[kind] = self.place_strips(kind, row)
         self.frame()
         for kind, row in stick.rows.items():
             self.diffusion(kind, row)
@@ -209,11 +209,40 @@ class Compiler:
             self.wire(wire, r.wire, "Metal1.drawing")
         for pin in stick.pins:
             self.pin(pin)
+        for wire in stick.wires2:
+            self.wire(wire, r["Mn.a"], "Metal2.drawing")
+        for via in stick.vias:
+            self.via(via)
+        self.landings = [(point.column, self.point(point)[1], pin.net)
+                         for pin in stick.pins for point in pin.points if point.metal2]
+        self.pin_tracks()
         for name, line in stick.taps:
             self.tap(name, line)
         if stick.wall:
             self.wall(stick.wall)
         return self.shapes
+
+    def place_strips(self, kind, row):
+        """(bottom, top) of the strip at each of its diffusion and gate columns, placed for its own width."""
+        r = self.rules
+        for width in (row.width, *row.widths.values()):
+            if nm(width) % r.grid:
+                self.fail(row.line, f"width {width} is off the {r.grid} nm grid")
+        spans = {}
+        for index in range(0, len(row.tokens), 2):
+            if row.tokens[index] == ".":
+                continue
+            span = spans.get(index - 1)
+            if span is None:
+                span = r.strip(kind, nm(row.strip_width(index)))
+                if kind == "nmos" and span[1] + r["nmosi.c"] > r.nwell_y:
+                    self.fail(row.line, f"the nmos strip from column {index} comes within nmosi.c of the NWell edge")
+                if kind == "pmos" and span[0] - r["NW.c"] < r.nwell_y:
+                    self.fail(row.line, f"the pmos strip from column {index} is not enclosed by NWell by NW.c")
+            spans[index] = span
+            if index + 1 < len(row.tokens) and row.tokens[index + 1] not in (".", "|"):
+                spans[index + 1] = span
+        return spans
 
     def x(self, column, shift=0):
         step = self.rules.half_pitch if abs(shift) == 2 else self.rules.contact_shift
@@ -251,7 +280,6 @@ class Compiler:
 
     def diffusion(self, kind, row):
         r, s = self.rules, self.shapes
-        strip = self.strips[kind]
         tokens = row.tokens
         start = None
         for index in range(0, len(tokens) + 1, 2):
@@ -275,12 +303,13 @@ class Compiler:
                                 gate_after not in (".", "|") and not ends)
             if ends:
                 half = r.diffusion_half
-                s.box("Activ.drawing", self.x(start) - half, strip[0], self.x(index) + half, strip[1])
+                bottom, top = self.strips[kind][start]
+                s.box("Activ.drawing", self.x(start) - half, bottom, self.x(index) + half, top)
                 start = None
 
     def contact_column(self, kind, index, net, row, gate_left, gate_right):
         r, s = self.rules, self.shapes
-        strip = self.strips[kind]
+        strip = self.strips[kind][index]
         x = self.x(index)
         half_contact = r["Cnt.a"] // 2
         if net == "~":
@@ -336,7 +365,8 @@ class Compiler:
             if len(gates) == 2 and gates["nmos"] == gates["pmos"]:
                 if not contacts.get(("nmos", column)):
                     self.fail(stick.rows["nmos"].line, f"gate {gates['nmos']} in column {column} has no contact")
-                box = (x - half, self.strips["nmos"][0] - r["Gat.c"], x + half, self.strips["pmos"][1] + r["Gat.c"])
+                box = (x - half, self.strips["nmos"][column][0] - r["Gat.c"],
+                       x + half, self.strips["pmos"][column][1] + r["Gat.c"])
                 s.box("GatPoly.drawing", *box)
                 lines.setdefault(column, []).append(box)
                 continue
@@ -346,7 +376,7 @@ class Compiler:
                 if not found:
                     self.fail(stick.rows[kind].line, f"gate {net} in column {column} has no contact")
                 pads = [self.pad(contact) for contact in found]
-                strip = self.strips[kind]
+                strip = self.strips[kind][column]
                 if kind == "nmos":
                     bottom, top = strip[0] - r["Gat.c"], max(strip[1] + r["Gat.c"], *(pad[3] for pad in pads))
                 else:
@@ -380,9 +410,12 @@ class Compiler:
         x, y = self.x(contact.column, contact.shift), r.track(contact.track)
         half = r["Cnt.a"] // 2
         low, high = y - half, y + half
-        for kind, strip in self.strips.items():
-            if low - r["Cnt.e"] < strip[1] and high + r["Cnt.e"] > strip[0]:
-                self.fail(contact.line, f"a gate contact on track {contact.track} comes within Cnt.e of the {kind} strip")
+        for kind, spans in self.strips.items():
+            for column in range(contact.column - 1, contact.column + 2):
+                strip = spans.get(column)
+                if strip and low - r["Cnt.e"] < strip[1] and high + r["Cnt.e"] > strip[0]:
+                    self.fail(contact.line,
+                              f"a gate contact on track {contact.track} comes within Cnt.e of the {kind} strip")
         s.box("Cont.drawing", x - half, low, x + half, high)
         s.box("GatPoly.drawing", *self.pad(contact))
         if contact.shift:
@@ -391,7 +424,7 @@ class Compiler:
             s.box("GatPoly.drawing", min(x, self.x(contact.column)) - r["Gat.a"] // 2, pad[1],
                   max(x, self.x(contact.column)) + r["Gat.a"] // 2, pad[3])
         pad = (x - half, low - r["M1.c1"], x + half, high + r["M1.c1"])
-        self.side_clearance(pad, contact.line)
+        self.clearance("Metal1.drawing", pad, contact.line)
         s.box("Metal1.drawing", *pad)
 
     def point(self, point):
@@ -417,10 +450,8 @@ class Compiler:
     def wire(self, wire, width, layer, landing=False):
         """Boxes along the path. With landing, a path end on a Metal2 track reaches far enough to hold
         a Via1 with its V1.c1 end enclosure."""
-        r = self.rules
         half = width // 2
-        via_end = r["V1.a"] // 2 + r["V1.c1"]
-        ends = [via_end if landing and point.metal2 else half for point in wire.points]
+        ends = [self.rules.via_cover if landing and point.metal2 else half for point in wire.points]
         points = [self.point(point) for point in wire.points]
         if len(points) == 1:
             points, ends = points * 2, ends * 2
@@ -431,16 +462,58 @@ class Compiler:
                 box = (x1 - half, min(y1, y2) - low, x1 + half, max(y1, y2) + high)
             else:
                 box = (min(x1, x2) - low, y1 - half, max(x1, x2) + high, y1 + half)
-            self.side_clearance(box, wire.line)
+            self.clearance(layer, box, wire.line)
             self.shapes.box(layer, *box)
             boxes.append(box)
         return boxes
 
-    def side_clearance(self, box, line):
-        """Metal1 off the full-width lines keeps half of M1.b from the cell sides, so that any neighbour may abut."""
-        margin = -(-self.rules["M1.b"] // 2)
+    def clearance(self, layer, box, line):
+        """Metal off the full-width lines keeps half its spacing from the cell sides, so that any neighbour may
+        abut. Metal2 is kept for the pin-track check at the end."""
+        r = self.rules
+        metal, rule = ("Metal2", "Mn.b") if layer.startswith("Metal2") else ("Metal1", "M1.b")
+        margin = -(-r[rule] // 2)
         if box[0] < margin or box[2] > self.width - margin:
-            self.fail(line, "Metal1 comes closer than half of M1.b to the cell side")
+            self.fail(line, f"{metal} comes closer than half of {rule} to the cell side")
+        if metal == "Metal2":
+            self.metal2.append((box, line))
+
+    def pin_tracks(self):
+        """A router must be able to drop a Via1 on every pin landing and leave it along the Metal2 track,
+        up or down. Metal2 of the cell on the landing, or on the track both above and below it, is an error."""
+        r = self.rules
+        keep = -(-r["Mn.a"] // 2) + r["Mn.b"]
+        reach = r.via_cover + r["Mn.b"]
+        for track, y, net in self.landings:
+            x = r.metal2_offset + track * r.metal2_pitch
+            above = below = None
+            for box, line in self.metal2:
+                if max(box[0] - x, x - box[2]) >= keep:
+                    continue
+                if box[1] < y + reach and box[3] > y - reach:
+                    self.fail(line, f"Metal2 comes within Mn.a/2 + Mn.b of the landing of pin {net} on Metal2 "
+                                    f"track {track}")
+                if box[1] >= y + reach:
+                    above = above or line
+                else:
+                    below = below or line
+            if above and below:
+                self.fail(max(above, below), f"Metal2 crosses Metal2 track {track} both above and below the "
+                                             f"landing of pin {net}")
+
+    def via(self, via):
+        """A Via1 with its end enclosure along the column on Metal1 (across it with h) and across on Metal2."""
+        r, s = self.rules, self.shapes
+        x, y = self.point(via.point)
+        half, cover = r["V1.a"] // 2, r.via_cover
+        side = half + r["V1.c"]
+        metal1 = (x - cover, y - side, x + cover, y + side) if via.wide else (x - side, y - cover, x + side, y + cover)
+        metal2 = (x - cover, y - r["Mn.a"] // 2, x + cover, y + r["Mn.a"] // 2)
+        self.clearance("Metal1.drawing", metal1, via.line)
+        self.clearance("Metal2.drawing", metal2, via.line)
+        s.box("Via1.drawing", x - half, y - half, x + half, y + half)
+        s.box("Metal1.drawing", *metal1)
+        s.box("Metal2.drawing", *metal2)
 
     def pin(self, pin):
         boxes = self.wire(pin, self.rules.pin, "Metal1.drawing", landing=True)

@@ -1,5 +1,6 @@
 """Reader of the stick-diagram text format (doc/stick.md)."""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +22,10 @@ class Row:
     width: float         # channel width in um
     tokens: list
     line: int
+    widths: dict = field(default_factory=dict)   # first column of a strip: its own width in um
+
+    def strip_width(self, start):
+        return self.widths.get(start, self.width)
 
 
 @dataclass
@@ -49,6 +54,14 @@ class Wire:
 
 
 @dataclass
+class Via:
+    net: str
+    point: Point
+    line: int
+    wide: bool = False   # Metal1 landing long across the track instead of along the column
+
+
+@dataclass
 class Stick:
     path: Path
     name: str = ""
@@ -57,6 +70,8 @@ class Stick:
     contacts: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    wires2: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     wall: int = 0            # line of the wall statement
 
@@ -79,6 +94,40 @@ def _point(path, number, word):
     if match[1] and (match[3] or track in ("n", "p")):
         raise StickError(path, number, f"'{word}': a Metal2 track point takes no shift and a signal track")
     return Point(int(match[2]), SHIFTS[match[3]], track, number, bool(match[1]))
+
+
+def _width(path, number, text, word):
+    try:
+        width = float(text)
+    except ValueError:
+        width = math.nan
+    if not math.isfinite(width):
+        raise StickError(path, number, f"width '{word}' is no number")
+    if width <= 0:
+        raise StickError(path, number, f"width '{word}' must be above 0")
+    return width
+
+
+def _row(path, number, words):
+    """Tokens of a row with its width marks taken out, and the widths they give by strip start."""
+    tokens, widths, mark = [], {}, None
+    for word in words:
+        if mark is not None:
+            index = len(tokens)
+            diffusion = index % 2 == 0 and word not in (".", "~") and not word.startswith("@")
+            starts = diffusion and (index == 0 or tokens[-1] in (".", "|"))
+            if not starts:
+                break
+            widths[index] = _width(path, number, mark[1:], mark)
+            mark = None
+        if word.startswith("@"):
+            mark = word
+        else:
+            tokens.append(word)
+    if mark is not None:
+        raise StickError(path, number, f"width mark '{mark}' must stand right before the first diffusion column "
+                                       "of a strip")
+    return tokens, widths
 
 
 def _net(path, number, word):
@@ -116,13 +165,8 @@ def parse(path, text=None):
                 raise StickError(path, number, f"write '{keyword} WIDTH : TOKENS', as '{keyword} 0.74 : VSS A Y'")
             if keyword in stick.rows:
                 raise StickError(path, number, f"a second {keyword} row (strips in one row are split by '|')")
-            try:
-                width = float(args[0])
-            except ValueError:
-                raise StickError(path, number, f"width '{args[0]}' is no number") from None
-            if width <= 0:
-                raise StickError(path, number, "width must be above 0")
-            tokens = args[2:]
+            width = _width(path, number, args[0], args[0])
+            tokens, widths = _row(path, number, args[2:])
             if len(tokens) % 2 == 0:
                 raise StickError(path, number, "a row alternates diffusion and gate columns, so it has an odd count")
             for index, token in enumerate(tokens):
@@ -130,7 +174,7 @@ def parse(path, text=None):
                     _net(path, number, token)
                 if index % 2 == 1 and token not in (".", "|"):
                     _net(path, number, token)
-            stick.rows[keyword] = Row(keyword, width, tokens, number)
+            stick.rows[keyword] = Row(keyword, width, tokens, number, widths)
         elif keyword == "contact":
             if len(args) not in (3, 4):
                 raise StickError(path, number, "write 'contact NET COLUMN TRACK [<|>|<<|>>]'")
@@ -142,16 +186,22 @@ def parse(path, text=None):
                     raise StickError(path, number, f"shift '{args[3]}' is none of < > << >>")
                 shift = SHIFTS[args[3]]
             stick.contacts.append(Contact(_net(path, number, args[0]), int(args[1]), int(args[2]), shift, number))
-        elif keyword in ("wire", "pin"):
-            if len(args) < 2 or (keyword == "wire" and len(args) < 3) or (keyword == "pin" and len(args) > 3):
-                raise StickError(path, number, f"write '{keyword} NET POINT POINT ...'" if keyword == "wire"
-                                 else "write 'pin NET POINT [POINT]'")
+        elif keyword in ("wire", "wire2", "pin"):
+            if len(args) < 2 or (keyword != "pin" and len(args) < 3) or (keyword == "pin" and len(args) > 3):
+                raise StickError(path, number, "write 'pin NET POINT [POINT]'" if keyword == "pin"
+                                 else f"write '{keyword} NET POINT POINT ...'")
             points = [_point(path, number, word) for word in args[1:]]
             for first, second in zip(points, points[1:]):
                 same_x = (first.metal2, first.column, first.shift) == (second.metal2, second.column, second.shift)
                 if not same_x and first.track != second.track:
                     raise StickError(path, number, "each step of a wire keeps its column or its track")
-            (stick.wires if keyword == "wire" else stick.pins).append(Wire(_net(path, number, args[0]), points, number))
+            wire = Wire(_net(path, number, args[0]), points, number)
+            {"wire": stick.wires, "wire2": stick.wires2, "pin": stick.pins}[keyword].append(wire)
+        elif keyword == "via":
+            if len(args) not in (2, 3) or (len(args) == 3 and args[2] != "h"):
+                raise StickError(path, number, "write 'via NET POINT [h]'")
+            stick.vias.append(Via(_net(path, number, args[0]), _point(path, number, args[1]), number,
+                                  len(args) == 3))
         elif keyword == "tap":
             if len(args) != 1 or args[0] not in ("VPW", "VNW"):
                 raise StickError(path, number, "tap takes VPW or VNW")

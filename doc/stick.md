@@ -31,18 +31,20 @@ One statement is written per line. Blank lines are ignored, and `#` starts a com
 |---|---|---|
 | cell | `cell NAME` | The cell name. It is required, may appear only once, and the command line wants it to match the file name. |
 | sites | `sites N` | The least cell width in sites. The compiler widens the cell when the columns need more. |
-| nmos, pmos | `nmos WIDTH : TOKENS` | One row of columns. WIDTH in µm applies to every strip of the row. Each kind may appear once. |
+| nmos, pmos | `nmos WIDTH : TOKENS` | One row of columns. WIDTH in µm applies to every strip of the row that has no width mark of its own. Each kind may appear once. |
 | contact | `contact NET COLUMN TRACK [SHIFT]` | A gate contact on a gate column and a signal track. |
 | wire | `wire NET POINT POINT ...` | A Metal1 path of `signal.wire_width` (0.16 µm) through two or more points. |
 | pin | `pin NET POINT [POINT]` | A Metal1 pin of `signal.pin_width` (0.21 µm) on one point or between two, with its label. |
+| wire2 | `wire2 NET POINT POINT ...` | A Metal2 path of Mn.a (0.20 µm) through two or more points. |
+| via | `via NET POINT [h]` | A Via1 on a point, with a Metal1 landing long along the column (across it with `h`) and a Metal2 landing long across. |
 | tap | `tap VPW` or `tap VNW` | A tap under a bias line. |
 | wall | `wall` | An NWell wall across the p-well band. |
 
-The net names of `wire` and `pin` are not checked against what they touch. The name of a pin becomes its label, and the name of a wire serves only the reader.
+The net names of `wire`, `wire2`, `via` and `pin` are not checked against what they touch. The name of a pin becomes its label, and the names of wires and vias serve only the reader.
 
 ## Rows and columns
 
-A row alternates diffusion columns and gate columns, starting and ending with a diffusion column, so it always has an odd number of tokens. When both rows are present they must have the same count, so the shorter one is padded with `.`.
+A row alternates diffusion columns and gate columns, starting and ending with a diffusion column, so it always has an odd number of tokens, not counting width marks. When both rows are present they must have the same count, so the shorter one is padded with `.`.
 
 | Token | Column | Meaning |
 |---|---|---|
@@ -52,6 +54,7 @@ A row alternates diffusion columns and gate columns, starting and ending with a 
 | `NET` | gate | A gate on NET, with diffusion on both sides. |
 | `\|` | gate | No gate. The strip ends on the left and a new one starts on the right. |
 | `.` | gate | No gate, which ends a strip just as `\|` does. |
+| `@W` | none | The width W in µm of the strip that starts at the next column (see below). |
 
 A strip is a run of diffusion columns joined by gates. It must start and end on a contacted column, never on `~`, and a gate must have diffusion on both sides.
 
@@ -114,6 +117,55 @@ Tracks map to y at the Metal1 pitch of the tech LEF, 0.42 µm. Each strip is pla
 - the strip must reach far enough past the bias line for one contact whose Metal1 bar clears the line by M1.b.
 
 An NMOS strip narrower than 0.755 µm therefore has its top edge at 1.41 µm, and a wider one sits on 0.655 µm and grows upward. A PMOS strip narrower than 0.59 µm has its bottom edge at 3.63 µm, and a wider one hangs from 4.22 µm. The 0.74 µm NMOS of the inverter covers 0.67 to 1.41 µm and the 1.12 µm PMOS 3.10 to 4.22 µm.
+
+## Strips of their own width
+
+A row may hold strips of different widths. A mark `@W` written right before the first diffusion column of a strip gives that strip the width W in µm, and every strip without a mark takes the WIDTH of its row. The mark takes no column, so the columns are numbered as if it were not there. It may stand at the start of the row or right after a `|` or `.` gate column, in front of a contacted column. An and2 with a stronger output stage could have these rows.
+
+```
+pmos 1.12 : VDD B N A VDD | @1.30 VDD N Y
+nmos 0.74 : VSS B ~ A N | @1.00 VSS N Y
+```
+
+The nand2 in columns 0 to 4 keeps the row widths, and the inverter in columns 6 to 8 gets a 1.30 µm PMOS and a 1.00 µm NMOS. Each strip is placed on its own as described above, so the 1.00 µm NMOS covers 0.655 to 1.655 µm while the 0.74 µm one beside it stays at 0.67 to 1.41 µm. Whatever depends on a strip follows the strip of its own column. That holds for the diffusion contacts and their bar, the rail tongue, the Activ, the gate poly with its endcaps and the `n` and `p` points. A poly line shared by both rows runs from the NMOS strip of its column to the PMOS strip of the same column. A gate contact must keep Cnt.e from the strips of its own column and of the diffusion columns on either side, so a contact may sit on a track next to a narrow strip that would be too close to a wide one elsewhere in the row. The nmosi.c and NW.c checks against the NWell edge are made strip by strip, which with the template numbers allows NMOS strips up to 1.475 µm and PMOS strips up to 1.39 µm.
+
+The parser stops on a mark that is no number or not above 0, and on a mark that does not stand right before the first diffusion column of a strip. That covers a mark in front of a `~` or `.` column, inside a strip, in front of a gate column and at the end of the row. A width off the 5 nm grid is reported by the compiler, with the line of the row.
+
+## Metal2 wires and vias
+
+`wire2` draws a Metal2 path Mn.a (0.20 µm) wide through its points, and `via NET POINT [h]` draws a Via1 on one point. The points are written as for `wire`, and so are the steps, each of which keeps its column or its track and is widened by half the width on all sides. A via is a V1.a (0.19 µm) square with a Metal1 landing and a Metal2 landing around it.
+
+| Landing | Across the column (x) | Along the column (y) |
+|---|---|---|
+| Metal1 | V1.a + 2·V1.c, 0.21 µm | V1.a + 2·V1.c1, 0.29 µm |
+| Metal1 with `h` | V1.a + 2·V1.c1, 0.29 µm | V1.a + 2·V1.c, 0.21 µm |
+| Metal2 | 0.29 µm | Mn.a, 0.20 µm |
+
+The Metal1 landing has its end enclosure V1.c1 at the top and bottom, where a wire along the column leaves it. We write `h` where a tall landing would not fit. That is mostly a via on track 3 over the contact bar of an NMOS strip, where a tall landing would come within M1.b of the VPW line. The Metal2 landing is always long across and only as tall as a Metal2 wire, so a horizontal `wire2` through it needs nothing more, and two Metal2 wires one track apart still keep Mn.b with vias on them. It encloses the via by 0.05 µm at its ends and by 0.005 µm along its sides, the Metal2 end and side enclosures of Via1. Any word after the point other than `h` is a parse error.
+
+In the and2 above, the nand2 output could be carried over to the gate of the output stage on Metal2.
+
+```
+contact N 7 6 <<
+via N 4:6
+wire2 N 4:6 7<<:6
+via N 7<<:6
+```
+
+The first via sits on the N wire of column 4, the Metal2 path runs along track 6, and the second via lands on the gate contact of column 7, moved onto column 6.
+
+The `tN:TRACK` point of a pin is its landing. A router drops a Via1 there and leaves along Metal2 track N in one direction, up or down, or stacks a Via2 on it at once. So once every `wire2` and `via` is drawn, the compiler checks the cell's Metal2 against each landing. Metal2 must stay clear of the landing itself, and it must leave the track free on at least one side, above the landing or below it. We do not keep the whole track free. Inside a flip-flop Metal2 runs across the cell on several tracks, and a rule like that would leave no room for any pin under those wires. The compiler also holds Metal2 back from the cell sides, as it does Metal1.
+
+| Check | Limit |
+|---|---|
+| Metal2 near a landing | none within Mn.a/2 + Mn.b (0.31 µm) of the track centre line and within V1.a/2 + V1.c1 + Mn.b (0.355 µm) of the landing along the track |
+| Metal2 crossing the track of a landing | above the landing or below it, not both |
+| Metal2 to the cell sides | half of Mn.b, 0.105 µm |
+| Metal1 of a via to the cell sides | half of M1.b, as for wires |
+
+A shape too near a landing or a cell side is an error on the line of its `wire2` or `via`. Metal2 that crosses the track both above and below a landing is an error on the line of the later of the statements involved. A via on a pin's own landing is refused by the first check, and the router puts its own via there anyway. Since the tracks are 0.42 µm apart, a horizontal Metal2 wire must run at least two tracks above or below a landing. In the inverter, with pins landing on Metal2 tracks 0 and 2 at track 5, a Metal2 wire may cross those two tracks on track 3 or on tracks 7 to 9, but not on both. With the Metal2 tracks on the site centres, a via on the first or last Metal2 track of a cell comes 0.095 µm from the side and is refused too.
+
+The compiler does not check width and spacing among the cell's own Metal2 shapes, Via1 spacing, or the Metal1 of a via against other Metal1, so we leave them to the sign-off DRC. The LEF view lists every Via1 and Metal2 shape of the cell under OBS, after the Metal1 obstructions and in that order, as the kit's own cells do.
 
 ## What the compiler adds
 
