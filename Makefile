@@ -2,15 +2,15 @@
 
 PYTHON ?= .venv/bin/python
 HDL21_PYTHON ?= .venv-hdl21/bin/python
-CELLS := skb_inv_1 skb_nand2_1 skb_biastap skb_endcap skb_fill_1
-# cells with a schematic and benches, not drawn yet
-SCHEMATICS := skb_decpff_1
+CELLS := skb_inv_1 skb_nand2_1 skb_biastap skb_endcap skb_fill_1 skb_decpff_1
+# cells with a functional model: skbias/verilog.py writes combinational ones only
+MODELLED := skb_inv_1 skb_nand2_1 skb_biastap skb_endcap skb_fill_1
 BUILD := build
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-SPICE := $(CELLS:%=$(BUILD)/spice/%.spice) $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
+SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/skbias_site.lef
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(MODELLED:%=$(BUILD)/verilog/%.v)
 ARRAY := $(BUILD)/array/skb_array.gds $(BUILD)/array/skb_array.spice
 SKBIAS := skbias/kit.py skbias/template.py $(wildcard skbias/stick/*.py) template/skbias.toml
 

@@ -161,7 +161,7 @@ def gate_delays(args):
     rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
     stages = [("inv1", ["XMni1", "XMpi1"], "CLK", "ck1", "rise", "fall", {}),
               ("inv2", ["XMni2", "XMpi2"], "ck1", "ck2", "fall", "rise", {}),
-              ("nand", ["XMpnd1", "XMpnd2", "XMnnd1", "XMnnd2"], "ck2", "nd", "rise", "fall", {"CLK": "VDD"})]
+              ("nand", ["XMpnd1", "XMpnd2", "XMnnd1a", "XMnnd2a", "XMnnd1b", "XMnnd2b"], "ck2", "nd", "rise", "fall", {"CLK": "VDD"})]
     total = 0.0
     for name, members, inp, out, in_edge, out_edge, ties in stages:
         lines = [f"* {name} alone", head, f"vdd VDD 0 {vdd}", "vss VSS 0 0"]

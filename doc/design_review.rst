@@ -646,3 +646,207 @@ a Metal2 track. The array pads every row with fill cells to one length before
 its right endcap, which is the floorplan rule of R5. R4, R5, R9 and R10 are
 carried to the routed block, and R12 to the flip-flop, whose stick is to be laid
 out first.
+
+Review of the flip-flop layout
+------------------------------
+
+One reviewer looked for failing cases in the layout of skb_decpff_1 and in
+the changes that made it possible: the new stick statements, the Metal2 and
+Via1 obstructions in the LEF, the one-sided pin-track rule and the resized
+schematic. The reviewer read the plan, ``doc/stick.md``, ``doc/decpff.md``,
+``doc/template.md``, the stick file, the LEF, the schematic and its diff,
+and the extracted netlist that the last sign-off run left in
+``build/signoff/skbias/netlists/skb_decpff_1.spice``. With OpenROAD 26Q2 on
+this machine we ran ``tapcell -distance 10`` on four rows, detailed
+placement of eight flip-flops, and ``pin_access`` with ``detailed_route``
+on eight flip-flops placed by hand without taps. The capture cases of
+bench decpff_window were simulated at ss, through the functions of
+``benches/flop.py`` but with every case reported instead of stopping at the
+first lost bit, on the previous schematic, the new schematic, the extracted
+netlist and copies of the last two with single devices set back to their
+earlier widths. Where a row says that a case was reasoned, nothing was run
+for it.
+
+.. list-table:: Failing cases in the flip-flop layout
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - \#
+     - Case
+     - Severity
+     - Fix or reason for none
+     - What was run
+   * - L1
+     - In OpenROAD, ``-distance 10`` is rounded down to whole sites. Taps
+       came out every 9.6 um in the top and bottom rows and every 19.2 um,
+       staggered, in the inner rows. With the 0.96 um tap, this leaves at
+       most 8.64 um (18 sites) free in a boundary row and 18.24 um (38
+       sites) in an inner row, including the spans next to the endcaps.
+       The 42-site flip-flop fits in no row, and detailed placement failed
+       on all eight instances (DPL-0036). A copy of the LEF with the width
+       set to 38 sites placed, and one set to 39 sites did not.
+     - serious
+     - The cell must shrink to 38 sites or less. Even then it can only go
+       in inner rows, so a block needs at least four rows and its top and
+       bottom rows hold only gates of 18 sites or less. A wider
+       ``-distance`` would break the band-wise 10 um of the tap policy.
+       ``doc/template.md`` should give the rounded pitches.
+     - ``tapcell`` and ``detailed_placement`` on four rows 96 um long, with
+       skb_biastap and skb_endcap.
+   * - L2
+     - D, CLK and Q land on Metal1 track 4 at Metal2 tracks 13, 2 and 41.
+       The LEF's Metal2 obstructions cross all three tracks above the
+       landing (tracks 6 to 8) and none below it, so every pin can leave
+       only toward VSS or through a stacked Via2. We placed eight cells in
+       four rows, alternately flipped and at the same x, so that landings
+       face each other across the shared rails, with no taps.
+       ``pin_access`` left no pin without an access point and gave each of
+       the 24 signal pins one preferred point. The router connected the
+       chain on Metal2 and Metal3 with an empty DRC report.
+     - not a fault
+     - None is needed. Each pin has one access point, so nothing is to
+       spare if a later change covers a landing.
+     - ``pin_access`` and ``detailed_route`` with Metal2 tracks at 0.24 um
+       offset and 0.48 um pitch.
+   * - L3
+     - The new rule is weaker than the plan's access rule in two ways. It
+       judges only the cell's own Metal2, while the plan asks that the
+       Via1's Metal1 enclosure keeps M1.b from every other net's Metal1.
+       The compiler checks no Metal1 around a landing, and the access deck
+       that would is not built yet. The free side of the track is also
+       checked only up to the cell edge, so the rule says nothing about a
+       flipped neighbour across the rail. This was reasoned from
+       ``doc/stick.md`` and the compiler. The run in L2 found no case
+       where it matters.
+     - minor
+     - Until the access deck exists, the stick tests should check the
+       Metal1 clearance of each landing.
+     - Reasoned only.
+   * - L4
+     - The resized schematic cuts the capture margin at ss from 13.8 ps to
+       0.5 ps, against the 10 ps of the locked row decpff_capture_margin.
+       It is least at the falling edge with D = 1 and the PMOS reverse
+       biased. The falling-edge window closes about 7 ps earlier (269.8
+       against 276.7 ps), and clock-to-Q is about 6 ps later. With D = 0,
+       Q is still 0.09 to 0.24 V above VSS when the window closes, where
+       it was at most 0.04 V before. Setting the keeper back to its old
+       widths in a copy brings Q at the close down to 0.05 to 0.17 V, but
+       the D = 1 margin falls to -3.8 ps.
+     - serious
+     - The window and the Q reset stack must be sized again together. The
+       row passes no longer even on the schematic.
+     - Our driver of the window cases at ss, five bias points, on the old
+       and new schematic and on the new one with the old keeper.
+   * - L5
+     - On the extracted netlist at ss, bench decpff_window stops with "bit
+       lost" at its second case (rising edge, D = 0, zero bias). Over all
+       20 cases, Q has not come within 10 % of VSS 500 ps after the edge in
+       any of the ten D = 0 cases, and it stands at 0.23 to 0.44 V when the
+       window closes. Run on to 3 ns, Q settles low in nine of the ten
+       cases, but with both wells reverse biased at the falling edge it
+       returns to 1.06 V and the bit is lost. With D = 1 at the falling
+       edge and the PMOS reverse biased, Q crosses half the supply 13.1 ps
+       after the window closes.
+     - serious
+     - As L4. The extracted reset stack and Q wire must be in the
+       sizing, since the schematic alone is not enough to judge this
+       margin. Old keeper widths in a copy of the extracted netlist fix
+       four of the five rising-edge D = 0 cases and none of the
+       falling-edge ones, and
+       Mn9 set back to 0.15 um changes Q at the close by 0.03 V or less.
+     - Our driver on the extracted netlist, its copy with the old keeper
+       and its copy with the old Mn9, at ss, the five bias points, with
+       the stated set-up of 350 ps.
+   * - L6
+     - All four keeper devices are now 0.30 um. ``doc/decpff.md`` chose
+       Mpk 0.60 um against Mnk 0.20 um for a high trip point, so that a
+       falling Q is not pulled back. The new ratio lowers the trip point
+       and makes Mp5 stronger (0.30 against 0.25 um), so a Q that a short
+       window leaves part way down is more easily pulled back to 1. The
+       keeper copies of L4 and L5 show that it is one cause of L5 among
+       others, not the only one.
+     - moderate
+     - Keep the keeper ratio of the schematic. Narrow devices need no strip
+       of their own, since a 0.60 um PMOS fits the keeper strip's width
+       mark.
+     - Reasoned, with the keeper copies of L4 and L5.
+   * - L7
+     - While Q is high, Mp2a and Mp2b are off and pre_a and pre_b float.
+       Their charge goes onto S_N when Mp1, or Mp3 and Mp4, open outside
+       the windows. The stick draws both nodes as uncontacted diffusion
+       between two gates, and the extraction gives each 0.02 fF of
+       wiring, so the charge is that of a small diffusion. With D = Q = 1
+       the nodes are discharged into S_N once and then stay low, which
+       keeps the conditional pre-charge of the paper. We found no case in
+       which the split changes the value of S_N.
+     - not a fault
+     - None is needed.
+     - Reasoned from the extracted netlist. Bench decpff_precharge was not
+       run.
+   * - L8
+     - Mn9 at 1.15 um is the fix that row F2 proposed, and it goes past the
+       0.6 um that gave a dip to 0.94 V. It adds about 1 um of gate to Q,
+       which L5 shows has little weight against the other causes. The D
+       pulse of F2 was not simulated again, so
+       ``todo:case:decpff_d_pulse_q_high`` stays open.
+     - minor
+     - Run the F2 stimulus on the extracted netlist before closing it.
+     - Not run.
+   * - L9
+     - The Metal2 obstructions run on tracks 3 to 9 and together span x
+       from 0.895 to 19.915 um. A vertical Metal2 wire can cross the cell
+       only on Metal2 track 0, so 41 of the 42 tracks are closed to
+       routing through the cell. The plan joins the block's bias stripes
+       with vertical Metal2 or Metal3 straps. A Metal2 strap placed over a
+       flip-flop would meet its internal Metal2. We did not test whether
+       pdngen avoids standard-cell obstructions, and no sign-off check
+       judges this before the block is routed.
+     - moderate
+     - The block should draw its bias straps on Metal3 or higher, or keep
+       the flip-flops out of the strap columns. ``doc/stick.md`` should
+       say what the obstructions cost a user.
+     - Reasoned from the LEF. pdngen was not run on the flip-flop.
+   * - L10
+     - The extracted netlist gives CLK 8.6 fF of wiring capacitance (the
+       sum of its coupling capacitors, the largest to ck4 and nd), on top
+       of the 19.1 fF that ``doc/decpff.md`` measured on the schematic's
+       CLK. The D delay's new first stage has about three times the gate
+       area of the old one (0.27 against 0.09 um2), so D loads the
+       previous stage more.
+     - minor
+     - The Liberty pin capacitances must come from the extracted netlist.
+       The block's clock is an unbuffered net driving eight such inputs,
+       so its slew and skew should be reported with these loads.
+     - Reasoned from the extracted netlist. No clock or race run used
+       these loads.
+
+What we found sound: with the pins on track 4 and the obstructions as drawn,
+OpenROAD reaches every pin of the flip-flop, also with flipped neighbours
+stacked at the same x, and the router left no violation. The extracted
+netlist holds the devices of the schematic, the folded stacks as pairs of
+1.15 um fingers and the NAND pull-down as two chains, as LVS reports. The
+split pre-charge nodes carry almost no wiring capacitance. The race bench
+at ff on the extracted netlist was started but stopped unfinished after
+about 17 minutes, so the stacked D delay at ss and ff and the race margin
+are not judged here and wait for a full run.
+
+What was done about the layout review
+-------------------------------------
+
+The schematic was sized again after L4 and L5, and the layout's strip widths
+followed it, with no change to its routing. The windows were lengthened by
+weakening inv1 and inv2 (0.30 and 0.45 um) and the NMOS of inv3 and inv4
+(0.60 um), the D delay's stack was narrowed (0.30 and 0.45 um), the stacks
+were set to 2.0 um (S_N) and 2.4 um (Q), Mp6 and Mp7 to two fingers of
+1.39 um and the pre-charge devices to 0.45 um. ``doc/decpff.md`` gives the
+figures of the new sizing on the schematic and on the extracted netlist, each
+with the run that made it. The keeper was left at 0.30 um (L6), because its
+two PMOS share one strip, and the extracted runs decide whether it must change.
+
+L1 stands as a listed miss in ``todo:cell:skb_decpff_1``: the cell must shrink
+to 38 sites. L9 is listed as ``todo:case:decpff_metal2_straps``. For L3 the
+flip-flop joined the stick test that every pin holds a Via1 landing, and the
+Metal1 clearance around a landing waits for the access deck
+(``todo:deck:access``). L8 keeps ``todo:case:decpff_d_pulse_q_high`` open, and
+L10 goes to the characteriser, which is to take pin capacitance from the
+extracted netlist.

@@ -158,7 +158,7 @@ def netlist(name, instances, spice_dir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m skbias.array")
-    parser.add_argument("--cells", nargs="+", default=["skb_inv_1", "skb_nand2_1", "skb_biastap", "skb_fill_1"])
+    parser.add_argument("--cells", nargs="+", default=["skb_inv_1", "skb_nand2_1", "skb_decpff_1", "skb_biastap", "skb_fill_1"])
     parser.add_argument("--tap", default="skb_biastap")
     parser.add_argument("--endcap", default="skb_endcap")
     parser.add_argument("--fill", default="skb_fill_1")

@@ -20,8 +20,8 @@ def test_source_ramps_are_centred_on_their_times():
 def test_devices_of_the_schematic():
     cards = crosscheck.devices(ROOT / "spice/skb_decpff_1.spice")
     names = {fields[0] for fields in cards}
-    assert len(cards) == 35
-    assert {"XMp7", "XMn1", "XMn10", "XMpnd1", "XMnd1"} <= names
+    assert len(cards) == 40
+    assert {"XMp7", "XMn1", "XMn10", "XMpnd1", "XMnnd1a", "XMnd1a"} <= names
 
 
 def test_header_of_an_unknown_corner_fails():

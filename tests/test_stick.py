@@ -457,7 +457,7 @@ def test_command_writes_gds(kit, tmp_path):
 
 # Pins reach Metal2
 
-@pytest.mark.parametrize("name", ["skb_inv_1", "skb_nand2_1"])
+@pytest.mark.parametrize("name", ["skb_inv_1", "skb_nand2_1", "skb_decpff_1"])
 def test_every_pin_takes_a_via_on_a_metal2_track(kit, template, name):
     path = ROOT / "cells" / name / f"{name}.stick"
     shapes, compiler = compile_stick(parse(path), kit, template)

@@ -1,6 +1,6 @@
 # skb_decpff_1
 
-skb_decpff_1 is the dual-edge conditional pre-charge flip-flop of "Conditional Pre-Charge Techniques for Power-Efficient Dual-Edge Clocking" (section 2), sized again for the kit's 1.2 V devices. Q takes the value of D after every clock edge, rising and falling, so a register clocked at half the frequency carries the same data rate as a single-edge one. This note covers the schematic (`cells/skb_decpff_1/schematic.py`, exported to `spice/skb_decpff_1.spice`) and its benches. The cell is not drawn yet, so every figure below comes from the schematic.
+skb_decpff_1 is the dual-edge conditional pre-charge flip-flop of "Conditional Pre-Charge Techniques for Power-Efficient Dual-Edge Clocking" (section 2), sized again for the kit's 1.2 V devices. Q takes the value of D after every clock edge, rising and falling, so a register clocked at half the frequency carries the same data rate as a single-edge one. This note covers the schematic (`cells/skb_decpff_1/schematic.py`, exported to `spice/skb_decpff_1.spice`), the layout (`cells/skb_decpff_1/skb_decpff_1.stick`) and the benches that judge both.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -14,7 +14,7 @@ skb_decpff_1 is the dual-edge conditional pre-charge flip-flop of "Conditional P
 
 A NAND and four inverters make two short transparency windows, one after each clock edge. After the rising edge the window is open while CLK and nd are both high, and nd falls once the edge has passed inv1, inv2 and the NAND. After the falling edge the window opens when nd rises and closes when ck4, the clock through all four inverters, falls. Outside the windows the internal node S_N holds D nand Q. Inside a window S_N can fall through Mn1, Mn2 and Mn3 (or Mn4), and Q follows S_N: Mp6 pulls Q high when S_N is low, and the stack of Mn5, Mn6 (or Mn7) and Mn10 pulls Q low when S_N is high. A small keeper holds Q between windows.
 
-The pre-charge is conditional. S_N is pulled high through Mp2 only while Q is low, so when D and Q are both 1, S_N stays low from one edge to the next and the window logic is the only thing that switches. When Q is high, S_N simply follows D through Mp7, Mn1 and Mn9.
+The pre-charge is conditional. S_N is pulled high through Mp2a or Mp2b only while Q is low, so when D and Q are both 1, S_N stays low from one edge to the next and the window logic is the only thing that switches. When Q is high, S_N simply follows D through Mp7, Mn1 and Mn9.
 
 D reaches Mp7 and Mn1 through two inverters (Mnd1/Mpd1 and Mnd2/Mpd2). They are not in the paper. We added them because the window makes the cell transparent for its whole width, and without the delay a D that changes shortly after an edge still passes. In a shift register that would move a bit two stages on one edge. The delay moves hold ahead of the fastest clock-to-Q by the margin that the specification asks for, and costs the same time in set-up and in t_D.
 
@@ -24,36 +24,67 @@ Our copy of the paper has the text of section 2 but not figure 1. The circuit wa
 
 | Device | Type | W / L (um) | Gate | Role |
 | --- | --- | --- | --- | --- |
-| Mni1, Mpi1 | inv1 | 0.50, 0.75 / 0.13 | CLK | ck1 = !CLK |
-| Mni2, Mpi2 | inv2 | 0.50, 0.75 / 0.13 | ck1 | ck2, the clock delayed |
-| Mni3, Mpi3 | inv3 | 0.70, 1.00 / 0.13 | ck2 | ck3 |
-| Mni4, Mpi4 | inv4 | 0.80, 1.20 / 0.13 | ck3 | ck4, closes the falling-edge window |
-| Mpnd1, Mpnd2, Mnnd1, Mnnd2 | NAND | 2.50 (p), 1.50 (n) / 0.13 | CLK, ck2 | nd = CLK nand ck2 |
-| Mnd1, Mpd1 | D delay | 0.15, 0.32 / 0.19 | D | d_n |
+| Mni1, Mpi1 | inv1 | 0.30, 0.45 / 0.13 | CLK | ck1 = !CLK |
+| Mni2, Mpi2 | inv2 | 0.30, 0.45 / 0.13 | ck1 | ck2, the clock delayed |
+| Mni3, Mpi3 | inv3 | 0.60, 1.05 / 0.13 | ck2 | ck3 |
+| Mni4, Mpi4 | inv4 | 0.60, 1.05 / 0.13 | ck3 | ck4, closes the falling-edge window |
+| Mpnd1, Mpnd2 | NAND pull-up | 2.10 / 0.13 | CLK, ck2 | nd = CLK nand ck2 |
+| Mnnd1a, Mnnd2a, Mnnd1b, Mnnd2b | NAND pull-down | 0.75 / 0.13 | CLK, ck2 | two chains in parallel |
+| Mnd1a, Mnd1b, Mpd1a, Mpd1b | D delay | 0.30 (n), 0.45 (p) / 0.13, two high | D | d_n |
 | Mnd2, Mpd2 | D delay | 1.00, 1.20 / 0.13 | d_n | d_in, the delayed D |
-| Mp7 | PMOS | 3.00 / 0.13 | d_in | raises S_N when D is low (the D-falling path) |
-| Mp2 | PMOS | 0.60 / 0.13 | Q | lets the pre-charge act only while Q is low |
+| Mp7 | PMOS | 2.78 / 0.13 | d_in | raises S_N when D is low (the D-falling path) |
+| Mp2a, Mp2b | PMOS | 0.45 / 0.13 | Q | let the pre-charge act only while Q is low, one for each branch |
 | Mp1 | PMOS | 0.45 / 0.13 | nd | pre-charge outside the rising-edge window |
-| Mp3, Mp4 | PMOS | 0.60 / 0.13 | CLK, ck4 | pre-charge outside the falling-edge window |
+| Mp3, Mp4 | PMOS | 0.45 / 0.13 | CLK, ck4 | pre-charge outside the falling-edge window |
 | Mn1 | NMOS | 2.00 / 0.13 | d_in | evaluation, the D-rising path |
 | Mn2 | NMOS | 2.00 / 0.13 | nd | evaluation, open in both windows |
 | Mn3, Mn4 | NMOS | 2.00 / 0.13 | CLK, ck4 | evaluation, rising and falling window |
-| Mn9 | NMOS | 0.15 / 0.13 | Q | holds S_N low while D = Q = 1 |
-| Mp6 | PMOS | 3.00 / 0.13 | S_N | sets Q |
-| Mn5 | NMOS | 2.50 / 0.13 | nd | resets Q, open in both windows |
-| Mn6, Mn7 | NMOS | 2.50 / 0.13 | CLK, ck4 | reset, rising and falling window |
-| Mn10 | NMOS | 2.50 / 0.13 | S_N | resets Q when S_N is high |
-| Mpk, Mnk | keeper inverter | 0.60, 0.20 / 0.13 | Q | q_n |
-| Mp5, Mn8 | keeper feedback | 0.25, 0.35 / 0.13 | q_n | hold Q between windows |
+| Mn9 | NMOS | 1.00 / 0.13 | Q | holds S_N low while D = Q = 1 |
+| Mp6 | PMOS | 2.78 / 0.13 | S_N | sets Q |
+| Mn5 | NMOS | 2.40 / 0.13 | nd | resets Q, open in both windows |
+| Mn6, Mn7 | NMOS | 2.40 / 0.13 | CLK, ck4 | reset, rising and falling window |
+| Mn10 | NMOS | 2.40 / 0.13 | S_N | resets Q when S_N is high |
+| Mpk, Mnk | keeper inverter | 0.30 / 0.13 | Q | q_n |
+| Mp5, Mn8 | keeper feedback | 0.30 / 0.13 | q_n | hold Q between windows |
+
+The widths follow the layout. Every stack device is two fingers of one strip width (1.00 um for the S_N stack, 1.20 um for the Q stack, 1.39 um for Mp6 and Mp7), and the narrow devices take the least width that holds a contact (0.30 um). Three changes came from the layout and are not in a plain reading of the paper. Mp2 is split in two so that each pre-charge branch is a strip of its own with no contact on its middle nodes. The NAND pull-down is two chains in parallel, each a folded strip. The first stage of the D delay is a two-high stack at the short length, because the stick format draws every gate at 0.13 um.
 
 The text leaves these points open, and we chose as follows.
 
 - **Window generator.** The text says that the rising-edge window is set by inv1, inv2 and the NAND, and the falling-edge window by the NAND, inv3 and inv4. We enumerated every way of connecting one two-input NAND and four inverters to CLK, with an evaluation stack of the form A and (B or C) as the text's Mn2 with Mn3 or Mn4 implies, in a unit-delay model. No arrangement makes both windows exactly as the text reads, because a NAND output that rises on the falling edge cannot reach a signal that falls on it through two more inversions. Among those with equal windows we took nd = CLK nand ck2, window = nd and (CLK or ck4), with ck4 the clock through four inverters in a chain. Both windows are then three gate delays wide in the unit model: the NAND opens the falling-edge window and inv3 and inv4 extend its close beyond inv2.
-- **Pre-charge network.** "The path through either Mp1 or Mp3, Mp4" is read as Mp1 in parallel with Mp3 and Mp4 in series, with the same gates as Mn2, Mn3 and Mn4, so it is the complement of the evaluation stack. Mp2, gated by Q, puts it in series with VDD, which makes the pre-charge conditional. The text does not name Mp2, Mp5 or Mn8, and we gave those names to the Q condition and the keeper feedback.
+- **Pre-charge network.** "The path through either Mp1 or Mp3, Mp4" is read as Mp1 in parallel with Mp3 and Mp4 in series, with the same gates as Mn2, Mn3 and Mn4, so it is the complement of the evaluation stack. Mp2, gated by Q, puts it in series with VDD, which makes the pre-charge conditional. The layout draws it as Mp2a and Mp2b, one for each branch. The text does not name Mp2, Mp5 or Mn8, and we gave those names to the Q condition and the keeper feedback.
 - **Mn9** sits from the node below Mn1 to VSS, gated by Q, so that S_N = !D through Mp7, Mn1 and Mn9 while Q is high.
 - **Order in the Q stack.** The paper lists the reset path as Mn10-Mn5-Mn6. We put the window devices next to Q and Mn10 at the bottom. With Mn10 on top, Q is joined to the discharged stack nodes after a falling-edge window (nd high, CLK and ck4 low) whenever S_N rises, and loses up to a third of its swing. The order costs about 20 ps on the D-falling path at tt (a least D-to-Q of 237 ps against 218 ps with Mn10 on top), because Mn10 switches last and must also discharge the stack nodes, and it gains about 9 ps of falling-edge clock-to-Q with early data, which the race margin needs. It still shares some charge: a D pulse that returns shortly before the edge moves Q by up to 0.24 V (review F3).
-- **Keeper.** The text only implies one. A plain keeper (inverter and feedback pair) was used, with a high trip point, so that a falling Q is not pulled back.
+- **Keeper.** The text only implies one. A plain keeper (inverter and feedback pair) was used. The schematic first gave it a high trip point, so that a falling Q is not pulled back, and the layout holds all four devices at 0.30 um.
 - **D delay**, described above, is ours.
+
+## Layout
+
+The layout is a stick file compiled like every other cell (`doc/stick.md`), 42 sites wide and one site tall. It uses two additions to the format that the gates do not need: a width for each strip, so that the stacks can use the taller site's room, and Metal2 wires with Via1 inside the cell. Both rows run left to right through the same blocks.
+
+| Columns | Block | NMOS strips | PMOS strips |
+| --- | --- | --- | --- |
+| 0 to 20 | window generator | NAND pull-down chains (0.75), inv1 and inv2 (0.30), inv3 and inv4 (0.60) | NAND pull-up (1.05), inv1 and inv2 (0.45), inv3 and inv4 (1.05) |
+| 22 to 30 | D delay | the two-high stack (0.30), Mnd2 (1.00) | the stack (0.45), Mpd2 (1.20) |
+| 32 to 52 | S_N stage | Mn1 folded around S_N, then Mn2, Mn3, Mn4 and Mn9 in one strip (1.00) | Mp7 (1.39), the two pre-charge branches in one strip (0.45) |
+| 54 to 70 | Q stage | Mn5, Mn6, Mn7 and Mn10 in one folded strip (1.20) | Mp6 (1.39) over the two Mn10 fingers |
+| 72 to 76 | keeper | 0.30 | 0.30 |
+
+Gate contacts sit on signal tracks 4 to 8 between the rows, as far as each column's strips allow. Metal1 carries the short nets and the joins inside strips. Metal2 carries the nets that cross blocks, one net to a track over a stretch, and the middle nodes of the folded stacks.
+
+| Metal2 track | Nets |
+| --- | --- |
+| 3 | s_mid in the S_N stage, q_low in the Q stage |
+| 4 | q_mid in the Q stage |
+| 5 | d_in from the D delay, then CLK in both stages |
+| 6 | ck2 in the window generator, then ck4 |
+| 7 | CLK out of the window generator, then Q |
+| 8 | nd |
+| 9 | S_N from the pre-charge strip to Mp6 and Mn10 |
+
+D, CLK and Q are Metal1 pins on track 4 with a Via1 landing on Metal2 tracks 13, 2 and 41. Metal2 crosses those tracks above the landings and never below them, so a router leaves each pin towards VSS or through a stacked Via2 (review of the layout, row L2).
+
+The cell is 101.61 um2 (sign-off figure skb_decpff_1.area_um2), 2.07 times sg13g2_dfrbpq_1 (48.99 um2), against an aim of 1.5 times. It is also too wide for a block. OpenROAD's tapcell with the template's distance of 10 um leaves at most 38 sites between taps in inner rows, so no instance of the 42-site cell can be placed (review row L1). With these devices the NMOS row sets the width: 30 gates need 61 columns, and every break between strips adds two. The tightest arrangement we worked out on paper, without drawing it, shares rail columns between the window generator's inverters and the NAND, between Mnd2 and Mn9, and joins the two S_N strips, which gives 71 columns or 39 sites. One gate fewer reaches 38 sites, and the D delay's two-high stack is the candidate once the format can draw one long-channel gate. The Metal2 of the cell also closes 41 of its 42 Metal2 tracks to routing through it (review row L9).
 
 ## Critical paths
 
@@ -87,20 +118,25 @@ The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`)
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit dbfa203 (its logs are in build/signoff/skbias/spec), on the schematic. Where a row names `benches/flop.py` run on its own, it is the same code on the same netlist.
+The extracted column comes from the spec check of the sign-off run (`signoff run signoff/skbias.toml --only spec`) on the commit that added the layout, which simulates the netlist of `signoff extract`. The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
 
-| Figure | Corner | Value | Limit |
-| --- | --- | --- | --- |
-| path delay, D rising (worse edge) | tt | 237.6 ps | |
-| path delay, D falling (worse edge) | tt | 239.0 ps | |
-| path mismatch | tt | 2.42 % | at most 5 % |
-| capture margin, least over edges, data and bias | ss | 13.8 ps (falling edge, D = 1, PMOS reverse biased) | at least 10 ps |
-| race margin into the next stage, least over edges and bias | tt / ss / ff | 32.9 / 37.9 / 23.5 ps (falling edge; NMOS reverse biased at tt and ss, forward bias at ff) | at least 20 ps |
-| function errors | tt, ss, ff | 0 | 0 |
-| S_N transitions with D = Q = 1 over ten edges | tt, ss, ff | 0 | 0 |
-| S_N transitions with D toggling over ten edges | tt, ss, ff | 10 | |
+| Figure | Corner | Schematic | Extracted | Limit |
+| --- | --- | --- | --- | --- |
+| path delay, D rising (worse edge) | tt | 258.3 ps | 252.5 ps | |
+| path delay, D falling (worse edge) | tt | 263.9 ps | 261.9 ps | |
+| path mismatch | tt | 3.65 % | 3.61 % | at most 5 % |
+| capture margin, least over edges, data and bias | ss | 54.5 ps | 70.3 ps | at least 10 ps |
+| race margin into the next stage, least over edges and bias | tt / ss / ff | not run / not run / 36.7 ps | 51.6 / 40.2 / 35.5 ps | at least 20 ps |
+| function errors | tt / ss / ff | not run | 0 / 2 / 0 | 0 |
+| S_N transitions with D = Q = 1 over ten edges | tt, ss, ff | not run | 0 | 0 |
+| S_N transitions with D toggling over ten edges | tt, ss, ff | not run | 10 | |
+| t_D | tt / ss | not run | 318.4 / 527.4 ps | stretch: 313.5 / 505.4 ps |
 
-The timing table sets skb_decpff_1 beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
+Both capture margins are least at the falling edge with D = 1 and the PMOS reverse biased, and every race margin at the falling edge. The capture margin grows after extraction because the window closes later (382.0 against 325.2 ps in the least case) by more than clock-to-Q grows (311.7 against 270.8 ps). The two function errors are that same falling edge at ss with both wells, or the NWell alone, reverse biased: Q is at 0.90 and 0.95 V 450 ps after the edge, where the bench asks for 90 % of VDD (0.97 V). S_N takes about 200 ps to fall through the reverse-biased NMOS stack and Q another 200 ps to rise through Mp6, against the keeper's Mn8 until q_n falls. Scaling devices in a copy of the extracted netlist and running the same transient moved the time to 90 % from 477 ps by -13 ps for the S_N stack 15 % wider, -15 ps for the NAND pull-up 20 % wider, -21 ps for Mp6 10 % wider and -6 ps for Mnk 50 % wider. The S_N stack and the NAND pull-up together, with Mp6 14 % wider, came to 421 ps. Neither Mp6 nor the NAND pull-up can grow in the present routing, so the row stays open. The t_D stretch rows are missed by 2 % at tt and 4 % at ss, because the sizing gave up speed for the windows' margins.
+
+The timing table below was measured on an earlier sizing of the schematic (commit 277210d), before the layout, and has not been run again.
+
+It sets skb_decpff_1 beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
 
 | | skb_decpff_1 tt | skb_decpff_1 ss | sg13g2_dfrbpq_1 tt | sg13g2_dfrbpq_1 ss |
 | --- | --- | --- | --- | --- |
@@ -116,7 +152,7 @@ A push-out below zero means that the slower data value was a little faster at th
 
 ## Second opinions
 
-Each kind of figure was compared once with a plain ngspice deck written by `benches/crosscheck.py`, which reads its results from `.meas` lines and shares no code with `benches/flop.py`.
+Each kind of figure was compared once with a plain ngspice deck written by `benches/crosscheck.py`, which reads its results from `.meas` lines and shares no code with `benches/flop.py`. These comparisons were made on the earlier sizing (commit 277210d) and were not repeated for the present one.
 
 | Figure | Bench | Second opinion |
 | --- | --- | --- |
@@ -139,8 +175,9 @@ Liberty for this cell must load D on both edges. `clocked_on_also` is not used, 
 - **Not noticed.** A missing falling_edge arc is only noted. Missing setup_falling and hold_falling are not noticed at all, because the command looks for a missing constraint only on pins that an ff or latch group names. Report items do not name the edge, so two items share each name. min_pulse_width written as attributes is only noted as not simulated.
 - **Left to our constraint check.** Constraints are compared only roughly (the command says so), at tt only, with the wells at the rails, and no trial changes D twice within one clock phase. Nothing compares clock-to-Q with hold, which is the race that the decpff_race_margin row bounds. No product Liberty is written yet: the characteriser will write it, and `todo:check:constraint` stays open.
 
-## What waits for the layout
+## Open points
 
-Every specification row above passes on the schematic and stays pending on the extracted netlist until the cell is drawn. The margins are thin where the plan expected them to be: 3.8 ps above the capture limit at ss and 3.5 ps above the race limit at ff. Extraction will move both, the window's inverters and the D delay most, because they are small devices with long wires. The layout should keep the window nodes nd and ck4 and the output Q short, and the next issue re-runs these benches on the extracted netlist.
-
-One arc is not covered by any bench yet (review F2, `todo:case:decpff_d_pulse_q_high`). With Q = 1, a D pulse to 0 that returns at the stated set-up leaves S_N part way down, because it can fall back only through Mn1 and the narrow Mn9, and Q dips to 0.84 V at ss with reverse bias. A wider Mn9 is the likely fix. A D pulse of about 250 ps across the edge can leave Q near mid-rail for hundreds of ps before the keeper resolves it, so the cell is not meant for synchronisers.
+- **Width.** The cell is 42 sites and must come down to 38 to sit between the taps of a block (layout section, review row L1).
+- **Function at ss with reverse bias.** Two errors remain on the extracted netlist, as described under the results.
+- **D pulse with Q = 1** (review F2, `todo:case:decpff_d_pulse_q_high`). With Q = 1, a D pulse to 0 that returns at the stated set-up left S_N part way down when Mn9 was 0.15 um, because S_N can fall back only through Mn1 and Mn9. Mn9 is now 1.0 um wide, and no bench tries this arc yet. A D pulse of about 250 ps across the edge can leave Q near mid-rail for hundreds of ps before the keeper resolves it, so the cell is not meant for synchronisers.
+- **Keeper.** All four keeper devices are 0.30 um, which lowers the trip point that the schematic had chosen (review row L6). The extracted runs above pass with it except the two function errors, where the keeper's Mn8 slows the rise of Q.

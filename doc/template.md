@@ -114,7 +114,7 @@ Every signal pin runs along a signal track from its net's metal to the nearest M
 |---|---|---|---|
 | `taps.distance` | 10 | LU.b (20) | Passed to `tapcell -distance`. |
 
-With `-distance 10`, OpenROAD's tapcell puts a tap every 10 in the top and bottom rows but only every 20 in the inner rows, staggered by 10 from one row to the next. Each p-well band is a well of its own, and only its own taps count. The two rows of a band together still hold a tap every 10 along the band, and every point of the band has one of its own taps within 10, well inside the 20 of LU.b.
+With `-distance 10`, OpenROAD's tapcell puts a tap every 10 in the top and bottom rows but only every 20 in the inner rows, staggered by 10 from one row to the next. It rounds the distance down to whole sites, so the taps come every 9.6 um in the top and bottom rows and every 19.2 um in the inner rows. With the 0.96 um tap that leaves at most 18 sites between taps in a top or bottom row and 38 in an inner row, which bounds the width of any cell a block is to place (review of the flip-flop layout, row L1). Each p-well band is a well of its own, and only its own taps count. The two rows of a band together still hold a tap every 10 along the band, and every point of the band has one of its own taps within 10, well inside the 20 of LU.b.
 
 The bias tap `skb_biastap` is 2 sites wide. It holds a P+ tap under the VPW line and an N+ tap under the VNW line, each an Activ bar of 0.60 by 0.30 with one contact straight up to its line. The P+ tap's pSD spans the whole cell width, so that two taps side by side merge it (pSD.b), and a neighbour's N+ Activ stays `edge.activ_side` (0.18) away from it, which is pSD.d. Above and below the Activ it is grown from pSD.c1 until it meets pSD.a (0.31) and pSD.k (0.25 µm²), which already holds at pSD.c1 (0.03).
 

@@ -1,6 +1,6 @@
 # Liberty probe for skb_decpff_1
 
-skb_decpff_1 loads D on both clock edges, so its Liberty needs a statetable with R and F rows, a rising_edge and a falling_edge arc, and set-up, hold and pulse width against both edges. `skb_decpff_1.lib` is written as text in that form, not by a characteriser, with numbers from `characterize.py` (ngspice, tt, 1.2 V, 25 C, schematic netlist). The area is an estimate because the cell is not drawn yet. `probe.toml` runs the sign-off command's models checks on the file, the schematic and the Verilog model `skb_decpff_1.v`.
+skb_decpff_1 loads D on both clock edges, so its Liberty needs a statetable with R and F rows, a rising_edge and a falling_edge arc, and set-up, hold and pulse width against both edges. `skb_decpff_1.lib` is written as text in that form, not by a characteriser, with numbers from `characterize.py` (ngspice, tt, 1.2 V, 25 C, schematic netlist). The area is an estimate made before the cell was drawn. `probe.toml` runs the sign-off command's models checks on the file, the schematic and the Verilog model `skb_decpff_1.v`.
 
 This account comes from `signoff run tests/cases/decpff_liberty/probe.toml --only logic,liberty,arcs -v -j 4`, run on 2026-12-20 at 02:09 UTC with spice/skb_decpff_1.spice at sha256 9a5bae0b. Its output is in build/signoff/decpff_liberty/. Liberty (8 items), logic (2) and arcs (28) all passed, and the verdict was SIGNOFF PARTIAL because of `--only`.
 
