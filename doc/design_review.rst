@@ -659,7 +659,7 @@ and the extracted netlist that the last sign-off run left in
 ``build/signoff/skbias/netlists/skb_decpff_1.spice``. With OpenROAD 26Q2 on
 this machine we ran ``tapcell -distance 10`` on four rows, detailed
 placement of eight flip-flops, and ``pin_access`` with ``detailed_route``
-on eight flip-flops placed by hand without taps. The capture cases of
+on eight flip-flops placed at fixed positions without taps. The capture cases of
 bench decpff_window were simulated at ss, through the functions of
 ``benches/flop.py`` but with every case reported instead of stopping at the
 first lost bit, on the previous schematic, the new schematic, the extracted

@@ -31,3 +31,7 @@ The schematic benches of skb_decpff_1 (`doc/decpff.md`) added the largest step s
 | decpff_precharge | tt, ss, ff | 1 |
 
 That is about 1,600 transients, mostly of 1.8 ns at a 1 ps step. The run was not repeated on 2 cores. With its 67 min of CPU time spread over two cores, the whole CI would take some 35 min, which still closes, but characterisation is not counted in that yet. The first step to cut by count is the set-up grid of decpff_paths and decpff_timing (51 points for each edge and data value).
+
+## With the flip-flop drawn
+
+Since skb_decpff_1 is drawn, the spec check runs the same benches on the extracted netlist, whose transients are slower than the schematic's. On a clean clone of commit e0c569f with an empty HOME and 8 cores, `.ci/run` took 22 min 11 s: venvs 56 s, build 15 s, tests, decks and sign-off 1,260 s, of which pytest took 164 s (259 passed, 1 xfailed). The run used about 134 min of CPU time (user and system). Within the sign-off run the spec check took 1,007 s, the kit's DRC 202 s, extraction 170 s, LVS 168 s and the abutment check 135 s. The run was not repeated on 2 cores. Spread over two cores, that CPU time would take more than 60 min, so before CI moves to 2 cores the set-up grids of decpff_paths and decpff_timing must be cut by count, as above.

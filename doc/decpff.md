@@ -118,7 +118,7 @@ The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`)
 
 ## Results
 
-The extracted column comes from the spec check of the sign-off run (`signoff run signoff/skbias.toml --only spec`) on the commit that added the layout, which simulates the netlist of `signoff extract`. The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
+The extracted column comes from the sign-off run of `.ci/run` on a clean clone of commit e0c569f, whose spec check simulates the netlist of `signoff extract` (36.2 fF of wiring, sign-off figure skb_decpff_1.wiring_fF). The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
@@ -132,27 +132,24 @@ The extracted column comes from the spec check of the sign-off run (`signoff run
 | S_N transitions with D toggling over ten edges | tt, ss, ff | not run | 10 | |
 | t_D | tt / ss | not run | 318.4 / 527.4 ps | stretch: 313.5 / 505.4 ps |
 
-Both capture margins are least at the falling edge with D = 1 and the PMOS reverse biased, and every race margin at the falling edge. The capture margin grows after extraction because the window closes later (382.0 against 325.2 ps in the least case) by more than clock-to-Q grows (311.7 against 270.8 ps). The two function errors are that same falling edge at ss with both wells, or the NWell alone, reverse biased: Q is at 0.90 and 0.95 V 450 ps after the edge, where the bench asks for 90 % of VDD (0.97 V). S_N takes about 200 ps to fall through the reverse-biased NMOS stack and Q another 200 ps to rise through Mp6, against the keeper's Mn8 until q_n falls. Scaling devices in a copy of the extracted netlist and running the same transient moved the time to 90 % from 477 ps by -13 ps for the S_N stack 15 % wider, -15 ps for the NAND pull-up 20 % wider, -21 ps for Mp6 10 % wider and -6 ps for Mnk 50 % wider. The S_N stack and the NAND pull-up together, with Mp6 14 % wider, came to 421 ps. Neither Mp6 nor the NAND pull-up can grow in the present routing, so the row stays open. The t_D stretch rows are missed by 2 % at tt and 4 % at ss, because the sizing gave up speed for the windows' margins.
+Both capture margins are least at the falling edge with D = 1 and the PMOS reverse biased, and every race margin at the falling edge. The capture margin grows after extraction because the window closes later (382.0 against 325.2 ps in the least case) by more than clock-to-Q grows (311.7 against 270.8 ps). The two function errors are that same falling edge at ss with both wells, or the NWell alone, reverse biased: Q is at 0.90 and 0.95 V 450 ps after the edge, where the bench asks for 90 % of VDD (0.97 V). S_N takes about 200 ps to fall through the reverse-biased NMOS stack and Q another 200 ps to rise through Mp6, against the keeper's Mn8 until q_n falls. Scaling devices in a copy of the extracted netlist and running the same transient moved the time to 90 % from 477 ps by -13 ps for the S_N stack 15 % wider, -15 ps for the NAND pull-up 20 % wider, -21 ps for Mp6 10 % wider and -6 ps for Mnk 50 % wider. The S_N stack and the NAND pull-up together, with Mp6 14 % wider, came to 421 ps. Mp6 cannot grow in the present routing. We drew a trial layout (not kept) with three CLK fingers in the NAND pull-up (Mpnd1 3.15 um, Mpnd2 1.05 um) and the keeper's feedback devices as two-high stacks, 43 sites wide. Its sign-off run on the working tree passed DRC, LVS, the fault check and the function row (0 errors at every corner) with a capture margin of 93.6 ps, but the path mismatch rose to 5.33 % and the race margin at ss fell to 19.9 ps, because the falling-edge window opened earlier. A weaker second stage of the D delay, tried in copies of that extracted netlist, lowered the race margin at ss further (11.2 and 13.4 ps). So the row stays open, and the window and the two paths must be sized again together. The t_D stretch rows are missed by 2 % at tt and 4 % at ss, because the sizing gave up speed for the windows' margins.
 
-The timing table below was measured on an earlier sizing of the schematic (commit 277210d), before the layout, and has not been run again.
-
-It sets skb_decpff_1 beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
+The timing table sets skb_decpff_1, extracted, beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The figures of skb_decpff_1 come from the same sign-off run as the results above, and those of the kit cell from the run of commit dbfa203. The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
 
 | | skb_decpff_1 tt | skb_decpff_1 ss | sg13g2_dfrbpq_1 tt | sg13g2_dfrbpq_1 ss |
 | --- | --- | --- | --- | --- |
-| t_D, or D-to-Q at optimal set-up | 288.5 ps | 454.9 ps | 313.5 ps | 505.4 ps |
-| optimal set-up, rising / falling edge | 134.4 / 161.9 ps | 219.4 / 235.0 ps | 116.2 ps | 199.4 ps |
-| clock-to-Q at the optimum, rising / falling | 119.7 / 154.1 ps | 181.4 / 235.5 ps | 197.2 ps | 306.0 ps |
-| push-out at the optimum, rising / falling | -4.7 / -0.6 % | -2.1 / -0.6 % | 11.9 % | 12.3 % |
-| clock-to-Q with early data, rising / falling | 125.5 / 155.1 ps | 185.3 / 236.9 ps | 176.2 ps | 272.5 ps |
-| set-up for 10 % push-out, rising / falling | 190 / 190 ps | 290 / 280 ps | 120 ps | 210 ps |
-| energy per data bit at 50 % activity | 85.5 fJ | 67.2 fJ | 50.3 fJ | 40.1 fJ |
+| t_D, or D-to-Q at optimal set-up | 318.4 ps | 527.4 ps | 313.5 ps | 505.4 ps |
+| optimal set-up, rising / falling edge | 141.2 / 130.6 ps | 253.1 / 211.9 ps | 116.2 ps | 199.4 ps |
+| clock-to-Q at the optimum, rising / falling | 123.0 / 177.2 ps | 184.1 / 274.3 ps | 197.2 ps | 306.0 ps |
+| push-out at the optimum, rising / falling | -4.7 / -2.9 % | -3.0 / -2.3 % | 11.9 % | 12.3 % |
+| clock-to-Q with early data, rising / falling | 129.1 / 182.4 ps | 189.8 / 280.8 ps | 176.2 ps | 272.5 ps |
+| set-up for 10 % push-out, rising / falling | 190 / 150 ps | 290 / 230 ps | 120 ps | 210 ps |
 
-A push-out below zero means that the slower data value was a little faster at the optimum than with early data. Energy is measured by `python3 benches/flop.py energy` over 16 bits at 500 Mbit/s, with skb_decpff_1 clocked at 250 MHz and the kit cell at 500 MHz. It sums the cell's supplies (VDD, VNW and VPW) and the supplies of the two skb_inv_1 that drive CLK and D. Of the 85.5 fJ at tt, 15.4 fJ is the clock driver and 1.2 fJ the data driver. The dual-edge cell is faster than the kit's flip-flop by about 8 % at tt and 10 % at ss, and spends 70 % more energy per bit. Its set-up is larger, mostly the D delay.
+A push-out below zero means that the slower data value was a little faster at the optimum than with early data. The energy per bit was measured only on the earlier schematic (85.5 fJ at tt and 67.2 fJ at ss against 50.3 and 40.1 fJ for the kit cell), by `python3 benches/flop.py energy` over 16 bits at 500 Mbit/s, with skb_decpff_1 clocked at 250 MHz and the kit cell at 500 MHz. It sums the cell's supplies (VDD, VNW and VPW) and the supplies of the two skb_inv_1 that drive CLK and D. Of the 85.5 fJ at tt, 15.4 fJ is the clock driver and 1.2 fJ the data driver. On that schematic the dual-edge cell was faster than the kit's flip-flop by about 8 % at tt and 10 % at ss and spent 70 % more energy per bit. Extracted and sized for its margins, it is slower by 2 % at tt and 4 % at ss. Its set-up is larger, mostly the D delay.
 
 ## Second opinions
 
-Each kind of figure was compared once with a plain ngspice deck written by `benches/crosscheck.py`, which reads its results from `.meas` lines and shares no code with `benches/flop.py`. These comparisons were made on the earlier sizing (commit 277210d) and were not repeated for the present one.
+Each kind of figure was compared once with a plain ngspice deck written by `benches/crosscheck.py`, which reads its results from `.meas` lines and shares no code with `benches/flop.py`. The table below was made on the earlier sizing (commit 277210d). On the drawn cell we repeated three of its rows on the extracted netlist of the e0c569f run, with the same decks: t_D at tt came to 318.6 ps against the bench's 318.4 ps, t_D at ss to 526.9 against 527.4 ps, and the capture case at ss (rising edge, D = 1, zero bias) to a clock-to-Q of 183.2 ps and a close of 330.3 ps against 182.9 and 330.2 ps.
 
 | Figure | Bench | Second opinion |
 | --- | --- | --- |
