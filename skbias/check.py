@@ -269,7 +269,9 @@ def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout",
     decks = Path(decks).resolve()
     out = Path(out) if out else ROOT / "build" / "check" / Path(gds).stem
     outcomes = []
-    for rule in rules:
+
+    # A rule named twice would run twice into one folder and report each finding twice.
+    for rule in dict.fromkeys(rules):
         outcome = run_deck(rule, gds, top, settings, out / rule, program, decks, timeout)
         judge_counts(outcome, library)
         outcomes.append(outcome)
@@ -285,8 +287,10 @@ def exit_status(outcomes):
 def parse_rules(text):
     rules = [rule.strip() for rule in text.split(",") if rule.strip()]
     unknown = [rule for rule in rules if rule not in RULES]
-    if unknown or not rules:
-        raise argparse.ArgumentTypeError(f"rules are {', '.join(RULES)}")
+    if unknown:
+        raise argparse.ArgumentTypeError(f"no rule {', '.join(unknown)}; rules are {', '.join(RULES)}")
+    if not rules:
+        raise argparse.ArgumentTypeError(f"no rule named; rules are {', '.join(RULES)}")
     return rules
 
 
@@ -295,7 +299,9 @@ def main(argv=None):
     parser.add_argument("gds", type=Path)
     parser.add_argument("--library", type=Path, required=True, help="decks/libraries/NAME.toml")
     parser.add_argument("--top", help="judge this cell only; default: every top cell")
-    parser.add_argument("--rules", type=parse_rules, default=list(RULES), help="comma-separated, default all")
+    # no default list, as argparse would extend it instead of replacing it
+    parser.add_argument("--rules", type=parse_rules, action="extend",
+                        help="comma-separated or repeated, default all")
     parser.add_argument("--out", type=Path, help="default build/check/GDS-NAME")
     parser.add_argument("--klayout", default="klayout")
     parser.add_argument("--decks", type=Path, default=DECKS)
@@ -305,8 +311,8 @@ def main(argv=None):
     except SystemExit as stop:
         return 2 if stop.code else 0
     try:
-        outcomes = check(args.gds, args.library, args.top, args.rules, args.out, args.klayout, args.decks,
-                         args.timeout)
+        outcomes = check(args.gds, args.library, args.top, args.rules or RULES, args.out, args.klayout,
+                         args.decks, args.timeout)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

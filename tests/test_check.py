@@ -1,13 +1,15 @@
+import json
 import re
 import shutil
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from skbias import check as driver
 from skbias.check import CheckError, Outcome, check, exit_status, read_findings, read_library
 
-from cases import CASES, clean
+from cases import CASES, clean, tie
 from cases.arrays import LIBRARY, Cells
 
 # cases the decks get wrong: name and what goes wrong, each listed in signoff/pending too
@@ -169,6 +171,52 @@ def test_garbled_judged_file(clean_gds, tmp_path, judged):
     outcomes = check(clean_gds, LIBRARY, rules=["tie"], out=tmp_path / "check", decks=decks)
     assert "garbled" in outcomes[0].error
     assert exit_status(outcomes) == 2
+
+
+# the command line
+def written(folder):
+    """The summary, the table lines and the merged markers a run left in its out folder."""
+    summary = json.loads((folder / "summary.json").read_text())
+    lines = (folder / "findings.txt").read_text().splitlines()
+    markers = rdb.ReportDatabase("")
+    markers.load(str(folder / "findings.lyrdb"))
+    return summary, lines, markers
+
+
+@pytest.mark.parametrize("rules, error", [("nope", "no rule nope;"), ("tie,nope", "no rule nope;"),
+                                          (",", "no rule named;")])
+def test_unknown_rule(clean_gds, tmp_path, capsys, rules, error):
+    out = tmp_path / "check"
+    assert driver.main([str(clean_gds), "--library", str(LIBRARY), "--out", str(out), "--rules", rules]) == 2
+    assert f"argument --rules: {error} rules are tie, ring, leak" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("rules, ran", [(["--rules", "tie"], ["tie"]),
+                                        (["--rules", "leak,tie", "--rules", "tie"], ["leak", "tie"])])
+def test_rules_option(clean_gds, tmp_path, rules, ran):
+    out = tmp_path / "check"
+    assert driver.main([str(clean_gds), "--library", str(LIBRARY), "--out", str(out)] + rules) == 0
+
+    summary, lines, markers = written(out)
+    assert [outcome["rule"] for outcome in summary] == ran
+    assert [line.split(":")[0] for line in lines[1:]] == ran
+    assert [category.name() for category in markers.each_category()] == ran
+    assert sorted(folder.name for folder in out.iterdir() if folder.is_dir()) == sorted(ran)
+
+
+def test_second_run_into_one_folder(cells, clean_gds, tmp_path):
+    failing = tie.only_tap_removed(cells).write(tmp_path / "failing.gds")
+    out = tmp_path / "check"
+    options = ["--library", str(LIBRARY), "--out", str(out), "--rules", "tie"]
+    assert driver.main([str(failing)] + options) == 1
+    assert written(out)[2].num_items() == 1
+
+    assert driver.main([str(clean_gds)] + options) == 0
+    summary, lines, markers = written(out)
+    assert summary[0]["findings"] == [] and summary[0]["status"] == 0
+    assert lines[1:] == ["tie: 0 findings in 1 cells (1 nwells, 1 pwells)"]
+    assert markers.num_items() == 0
 
 
 # driver parts

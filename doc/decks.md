@@ -25,7 +25,7 @@ The decks are KLayout DRC scripts in Ruby. They share `decks/isolation.drc`, whi
 | `GDS` | The layout. Every top cell is judged on its own unless `--top` names one. |
 | `--library FILE` | The library file (required). |
 | `--top CELL` | Judge this cell only. An unknown cell is an error. |
-| `--rules tie,ring,leak` | The rules to run, all three by default. |
+| `--rules tie,ring,leak` | The rules to run, all three by default. The option may be repeated, and a rule named twice runs once. |
 | `--out DIR` | Where results go, `build/check/NAME` by default for `NAME.gds`. |
 | `--timeout S` | Seconds each deck may take, 600 by default. |
 | `--klayout PROG` | The KLayout program, `klayout` on PATH by default. |
