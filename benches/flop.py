@@ -3,19 +3,18 @@
 
 import argparse
 import itertools
-import multiprocessing
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_SPICE = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LOAD_SPICE = ROOT / "spice/skb_inv_1.spice"
+sys.path.insert(0, str(ROOT))
 
-CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125), "ff": ("ff", 1.32, -40)}
+from skbias import ngspice  # noqa: E402
+
+KIT_SPICE = ngspice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOAD_SPICE = ROOT / "spice/skb_inv_1.spice"
 
 # bias points as (name, VPW, VNW above VDD); forward bias is VPW above VSS or VNW below VDD
 BIAS = [("zero", 0.0, 0.0), ("reverse", -0.4, 0.4), ("forward", 0.05, -0.05),
@@ -26,12 +25,13 @@ RACE_BIAS = BIAS
 SETUP = {"rise": 350.0, "fall": 350.0}
 
 SLEW = 30e-12          # input ramp, 0 to 100 %
-AFTER = 0.5e-9         # simulated time after the measured edge
+AFTER = 0.5e-9         # simulated time after the measured edge, unless Q settles sooner
+SETTLED = 0.05         # Q within this share of VDD of its new rail, with the window closed, ends a capture
 PUSHOUT = 1.10         # capture: clock-to-Q at most this over its early-data value
-STEP = 10e-12         # set-up grid
-REFINE = 4
-HOLD_STEPS = 8
-HOLD_RANGE = (-150e-12, 400e-12)
+STEP = 25e-12          # coarse set-up grid
+REFINE = 4             # halving steps after the grid
+HOLD_STEPS = 7
+HOLD_RANGE = (-60e-12, 196e-12)
 LOAD = 4
 
 
@@ -75,36 +75,28 @@ class Context:
     flop: Flop
     corner: str
     vdd: float
-    header: str
     netlist: Path
-    folder: Path
-    jobs: int
+    runner: ngspice.Runner
 
 
 def context(args):
     flop = FLOPS.get(args.cell)
     if flop is None:
         raise BenchError(f"unknown cell {args.cell}; known: {' '.join(FLOPS)}")
-    if "SIGNOFF_HEADER" in os.environ:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = f".include {os.environ['SIGNOFF_HEADER']}"
+    corner = ngspice.signoff_corner()
+    if corner is not None:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        if args.corner not in CORNERS:
-            raise BenchError(f"unknown corner {args.corner}; known: {' '.join(CORNERS)}")
-        corner = args.corner
-        process, vdd, temp = CORNERS[corner]
-        models = PDK / "libs.tech/ngspice/models"
-        header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}"])
+        corner = ngspice.corner(args.corner)
         netlist = Path(args.netlist) if args.netlist else (
             KIT_SPICE if flop.name.startswith("sg13g2_") else ROOT / "spice" / f"{flop.name}.spice")
-        folder = Path(args.out or ROOT / "build/benches" / f"{args.bench}-{flop.name}-{corner}")
+        folder = Path(args.out or ROOT / "build/benches" / f"{args.bench}-{flop.name}-{corner.name}")
     if not netlist.exists():
         raise BenchError(f"netlist {netlist} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
-    return Context(flop, corner, vdd, header, netlist, folder, args.jobs)
+    runner = ngspice.Runner(corner, folder, workers=args.jobs, max_step=args.max_step * 1e-12)
+    return Context(flop, corner.name, corner.vdd, netlist, runner)
 
 
 # decks
@@ -125,11 +117,11 @@ def ramps(start, changes, vdd):
     return pwl(points)
 
 
-def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=False, drivers=False, light=False):
+def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=False, drivers=False, light=False,
+         until=()):
     flop, vdd = ctx.flop, ctx.vdd
     _, vpw, vnw = bias
-    lines = [f"* {flop.name} bench", ctx.header, f".include {ctx.netlist}", f".include {LOAD_SPICE}",
-             f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    lines = [f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
     if flop.bias:
         lines += [f"vnw VNW 0 {vdd + vnw:.4f}", f"vpw VPW 0 {vpw:.4f}"]
     if drivers:
@@ -151,70 +143,12 @@ def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=Fa
     if supplies:
         vectors += ["i(vdd)"] + (["i(vnw)", "i(vpw)"] if flop.bias else [])
         vectors += ["i(vddclk)", "i(vddd)"] if drivers else []
-    lines += [f".tran 1p {stop:.6g}", ".control", "set wr_singlescale", "run",
-              f"wrdata wave.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors, stop
-
-
-def spiceinit():
-    osdi = PDK / "libs.tech/ngspice/osdi"
-    return "set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi"))
-
-
-# runs: one folder a worker, one ngspice thread a run
-
-def worker_folder(base):
-    identity = multiprocessing.current_process()._identity
-    folder = Path(base) / f"worker{identity[0] if identity else 0}"
-    if not (folder / ".spiceinit").exists():
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit())
-    return folder
-
-
-def simulate(job):
-    base, text, vectors, stop = job
-    folder = worker_folder(base)
-    (folder / "bench.sp").write_text(text)
-    wave = folder / "wave.txt"
-    if wave.exists():
-        wave.unlink()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "bench.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not wave.exists():
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode})")
-    columns = read_wave(wave, vectors)
-    if columns["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"ngspice stopped at {columns['time'][-1]:.4g} s of {stop:.4g} s in {folder}")
-    return columns
-
-
-def read_wave(path, vectors):
-    columns = {name: [] for name in ["time"] + vectors}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(vectors) + 1:
-            raise BenchError(f"{path}: unreadable line {line!r}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}: unreadable line {line!r}") from None
-        for name, number in zip(columns, numbers):
-            columns[name].append(number)
-    if len(columns["time"]) < 10:
-        raise BenchError(f"{path}: too few points")
-    return columns
+    return ngspice.Job(f"{flop.name} bench", "\n".join(lines), tuple(vectors), stop, (ctx.netlist, LOAD_SPICE),
+                       tuple(until))
 
 
 def run_all(ctx, jobs):
-    items = [(str(ctx.folder), text, vectors, stop) for text, vectors, stop in jobs]
-    if ctx.jobs <= 1 or len(items) == 1:
-        return [simulate(item) for item in items]
-    with multiprocessing.Pool(min(ctx.jobs, len(items))) as pool:
-        return pool.map(simulate, items)
+    return ctx.runner.run(jobs)
 
 
 # waveforms
@@ -264,6 +198,16 @@ def edge_clock(flop, edge, vdd):
     return ramps(start, [(at - half, 1 - start), (at, start)], vdd)
 
 
+def settled(ctx, edge, old, hold=None):
+    """Stop conditions of a capture: past the edge and the data's return, the window closed, Q at its new rail."""
+    at, vdd = ctx.flop.edge_time, ctx.vdd
+    until = [("time", ">", at + max(hold or 0.0, 0.0) + SLEW)]
+    if ctx.flop.window:
+        until.append((f"v(xdut.{ctx.flop.window[edge]})", "<", vdd / 2))
+    until.append(("v(Q)", ">", (1 - SETTLED) * vdd) if old == 0 else ("v(Q)", "<", SETTLED * vdd))
+    return until
+
+
 def capture_job(ctx, edge, old, setup, hold=None, bias=BIAS[0], light=False):
     at = ctx.flop.edge_time
     changes = [(at - setup, 1 - old)]
@@ -271,7 +215,7 @@ def capture_job(ctx, edge, old, setup, hold=None, bias=BIAS[0], light=False):
         changes.append((at + hold, old))
     probes = [ctx.flop.window[edge]] if ctx.flop.window else []
     return deck(ctx, edge_clock(ctx.flop, edge, ctx.vdd), ramps(old, changes, ctx.vdd), at + AFTER, bias, probes,
-                light=light)
+                light=light, until=settled(ctx, edge, old, hold))
 
 
 def judge_capture(ctx, wave, old):
@@ -306,16 +250,15 @@ def ps(seconds):
 
 
 def data_to_q_curves(ctx, bias=BIAS[0]):
-    """Clock-to-Q over the set-up grid, for each edge and old value: {(edge, old): {setup: cq or None}}."""
+    """Clock-to-Q over the coarse set-up grid, for each edge and old value: {(edge, old): {setup: cq or None}}."""
     curves = {(edge, old): {} for edge in ctx.flop.edges for old in (0, 1)}
     setups = sorted(set(ctx.flop.setups) | {ctx.flop.early})
-    add_points(ctx, curves, [(edge, setup) for edge in ctx.flop.edges for setup in setups], bias)
+    add_points(ctx, curves, [(edge, old, setup) for edge, old in curves for setup in setups], bias)
     return curves
 
 
 def add_points(ctx, curves, wanted, bias=BIAS[0]):
-    cases = [(edge, old, setup, None, bias) for edge, setup in wanted for old in (0, 1)
-             if setup not in curves[(edge, old)]]
+    cases = [(edge, old, setup, None, bias) for edge, old, setup in wanted if setup not in curves[(edge, old)]]
     for case, cq in zip(cases, clock_to_q(ctx, cases)):
         curves[(case[0], case[1])][case[2]] = cq
 
@@ -329,24 +272,24 @@ def best_data_to_q(curve):
 
 
 def refine(ctx, curves, centres):
-    """Halve the set-up step REFINE times, sampling either side of the centres that centres(curves) gives."""
+    """Halve the set-up step REFINE times, sampling either side of the (edge, old, set-up) that centres gives."""
     step = STEP
     for _ in range(REFINE):
         step /= 2
-        wanted = {(edge, setup + sign * step) for edge, setup in centres(curves) for sign in (-1, 1)}
+        wanted = {(edge, old, setup + sign * step) for edge, old, setup in centres(curves) for sign in (-1, 1)}
         add_points(ctx, curves, sorted(wanted))
     return curves
 
 
-def path_delays(ctx):
-    """Least D-to-Q of each data edge at each clock edge, refined around the grid's best."""
-    def centres(curves):
-        return [(edge, best_data_to_q(curve)[1]) for (edge, _), curve in curves.items()]
-    return refine(ctx, data_to_q_curves(ctx), centres)
+def search_centres(ctx, curves):
+    """Each curve's least D-to-Q, and both data values at each edge's set-up of the t_D optimum."""
+    centres = {(edge, old, best_data_to_q(curve)[1]) for (edge, old), curve in curves.items()}
+    for edge, setup in optimum(curves, ctx.flop.edges)[1].items():
+        centres |= {(edge, old, setup) for old in (0, 1)}
+    return sorted(centres)
 
 
-def bench_paths(ctx):
-    curves = path_delays(ctx)
+def emit_paths(ctx, curves):
     worst = 0.0
     for edge in ctx.flop.edges:
         up, _ = best_data_to_q(curves[(edge, 0)])
@@ -398,8 +341,7 @@ def pushout_setup(curve, early):
     return min(passing)
 
 
-def bench_timing(ctx):
-    curves = refine(ctx, data_to_q_curves(ctx), lambda curves: optimum(curves, ctx.flop.edges)[1].items())
+def emit_timing(ctx, curves):
     delay, setups = optimum(curves, ctx.flop.edges)
     emit("t_d_ps", ps(delay))
     for edge in ctx.flop.edges:
@@ -414,6 +356,13 @@ def bench_timing(ctx):
         # each data value keeps its own clock-to-Q within the bound, as a Liberty set-up must
         bound = max(pushout_setup(curves[(edge, old)], curves[(edge, old)][ctx.flop.early]) for old in (0, 1))
         emit(f"setup_pushout_{edge}_ps", ps(bound))
+
+
+def bench_paths(ctx):
+    """Path delays and t_D from one set of D-to-Q curves: the coarse grid, then REFINE halving steps."""
+    curves = refine(ctx, data_to_q_curves(ctx), lambda curves: search_centres(ctx, curves))
+    emit_paths(ctx, curves)
+    emit_timing(ctx, curves)
 
 
 def bench_window(ctx):
@@ -511,7 +460,8 @@ def bench_function(ctx):
     changes = [((index + 0.5) * half, value) for index, value in enumerate(pattern)]
     clock = sequence_clock(ctx, len(pattern), half)
     data = ramps(0, changes, ctx.vdd)
-    stop = (len(pattern) + 1) * half
+    # Q is read 0.45 half-periods after each edge, so the run ends soon after the last reading
+    stop = (len(pattern) + 0.5) * half
     biases = BIAS if ctx.flop.bias else BIAS[:1]
     waves = run_all(ctx, [deck(ctx, clock, data, stop, bias) for bias in biases])
     errors = 0
@@ -535,7 +485,7 @@ def bench_precharge(ctx):
     quiet = 10
     pattern = [1] * (1 + quiet) + [index % 2 for index in range(quiet)] + [0] * quiet
     changes = [((index + 0.5) * half, value) for index, value in enumerate(pattern)]
-    stop = (len(pattern) + 1) * half
+    stop = (len(pattern) + 0.9) * half
     wave = run_all(ctx, [deck(ctx, sequence_clock(ctx, len(pattern), half), ramps(0, changes, ctx.vdd), stop,
                               probes=["S_N"])])[0]
     def count(first, last):
@@ -575,7 +525,7 @@ def bench_energy(ctx):
     emit("energy_fj_per_bit", (cell + clock_energy + data_energy) / bits * 1e15, 2)
 
 
-BENCHES = {"paths": bench_paths, "timing": bench_timing, "window": bench_window, "race": bench_race,
+BENCHES = {"paths": bench_paths, "window": bench_window, "race": bench_race,
            "function": bench_function, "precharge": bench_precharge, "energy": bench_energy}
 
 
@@ -586,13 +536,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="outside signoff only")
     parser.add_argument("--netlist", help="outside signoff only")
     parser.add_argument("--out", help="outside signoff only")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=ngspice.cores(), help="workers; ngspice runs share the cores")
+    parser.add_argument("--max-step", type=float, default=ngspice.MAX_STEP * 1e12, help="transient step limit in ps")
     args = parser.parse_args(argv)
     try:
         ctx = context(args)
         print(f"* {args.bench} on {ctx.flop.name} at {ctx.corner}, {ctx.vdd} V, netlist {ctx.netlist}")
         BENCHES[args.bench](ctx)
-    except BenchError as error:
+        print(f"* {ctx.runner.count} transients at a {args.max_step:g} ps step limit")
+    except (BenchError, ngspice.SimulationError) as error:
         print(f"flop.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -224,27 +224,6 @@ def test_function_pattern_covers_every_transition_on_both_edges():
     assert len(seen) == 8
 
 
-def test_garbled_wave_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 0 0\n" * 20 + "1e-12 0.5 nan-ish\n")
-    with pytest.raises(flop.BenchError, match="unreadable"):
-        flop.read_wave(path, ["v(Q)", "v(D)"])
-
-
-def test_short_wave_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 0\n1e-12 0\n")
-    with pytest.raises(flop.BenchError, match="too few"):
-        flop.read_wave(path, ["v(Q)"])
-
-
-def test_wave_with_missing_column_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 0 0\n" * 20 + "1e-12 0\n")
-    with pytest.raises(flop.BenchError, match="unreadable"):
-        flop.read_wave(path, ["v(Q)", "v(D)"])
-
-
 @pytest.mark.parametrize("change, message", [
     ({"cell": "nokit_dff_1"}, "unknown cell"),
     ({"corner": "nocorner"}, "unknown corner"),
@@ -253,9 +232,9 @@ def test_wave_with_missing_column_fails(tmp_path):
 def test_bad_inputs_fail(monkeypatch, tmp_path, change, message):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    args = dict(cell="skb_decpff_1", corner="tt", netlist=None, out=str(tmp_path), jobs=1, bench="paths")
+    args = dict(cell="skb_decpff_1", corner="tt", netlist=None, out=str(tmp_path), jobs=1, bench="paths", max_step=10)
     args.update(change)
-    with pytest.raises(flop.BenchError, match=message):
+    with pytest.raises((flop.BenchError, flop.ngspice.SimulationError), match=message):
         flop.context(SimpleNamespace(**args))
 
 
@@ -270,14 +249,56 @@ def test_refine_halves_the_step_around_each_centre(monkeypatch):
     added = []
     def add_points(ctx, curves, wanted):
         added.append(wanted)
-        for edge, setup in wanted:
-            curves[(edge, 0)][setup] = None
+        for edge, old, setup in wanted:
+            curves[(edge, old)][setup] = None
     monkeypatch.setattr(flop, "add_points", add_points)
     curves = {("rise", 0): {}}
-    flop.refine(context(), curves, lambda curves: [("rise", 100e-12)])
-    steps = [max(setup for _, setup in wanted) - 100e-12 for wanted in added]
+    flop.refine(context(), curves, lambda curves: [("rise", 0, 100e-12)])
+    steps = [max(setup for _, _, setup in wanted) - 100e-12 for wanted in added]
     assert steps == pytest.approx([flop.STEP / 2 ** (index + 1) for index in range(flop.REFINE)])
     assert all(len(wanted) == 2 for wanted in added)
+
+
+def test_search_centres_take_each_curve_and_the_t_d_optimum():
+    rise = {0.0: 100e-12, 50e-12: 20e-12}
+    fall = {0.0: 150e-12, 50e-12: 140e-12}
+    curves = {("rise", 0): dict(rise), ("rise", 1): {0.0: 90e-12, 50e-12: 80e-12},
+              ("fall", 0): dict(fall), ("fall", 1): dict(fall)}
+    centres = flop.search_centres(context(), curves)
+    _, setups = flop.optimum(curves, ("rise", "fall"))
+    assert {("rise", 0, 50e-12), ("rise", 1, 0.0), ("fall", 0, 0.0), ("fall", 1, 0.0)} <= set(centres)
+    assert {(edge, old, setups[edge]) for edge in setups for old in (0, 1)} <= set(centres)
+
+
+def model_clock_to_q(cliff, base, curvature):
+    """Clock-to-Q of base + curvature / (set-up - cliff), lost at or before the cliff."""
+    def clock_to_q(ctx, cases, light=False):
+        return [base + curvature / (setup - cliff) if setup > cliff else None for _, _, setup, _, _ in cases]
+    return clock_to_q
+
+
+def test_paths_find_the_least_data_to_q_of_a_known_curve(monkeypatch, capsys):
+    # D-to-Q = s + base + k / (s - cliff) is least at s = cliff + sqrt(k), where it is cliff + base + 2 sqrt(k)
+    monkeypatch.setattr(flop, "clock_to_q", model_clock_to_q(50e-12, 100e-12, (30e-12) ** 2))
+    flop.bench_paths(context())
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    assert figures["d_rise_ps"] == pytest.approx(210.0, abs=0.1)
+    assert figures["d_fall_ps"] == pytest.approx(210.0, abs=0.1)
+    assert figures["mismatch_pct"] == pytest.approx(0.0, abs=0.05)
+    # both edges alike: t_D pairs the least D-to-Q of one edge with the other edge's clock-to-Q at its optimum
+    assert figures["t_d_ps"] == pytest.approx(210.0, abs=0.1)
+    assert figures["setup_opt_rise_ps"] == pytest.approx(80.0, abs=flop.STEP / 2 ** flop.REFINE * 1e12)
+
+
+def test_capture_stops_once_the_window_has_closed_and_q_has_settled():
+    ctx = context()
+    rise = flop.settled(ctx, "rise", 0)
+    assert rise == [("time", ">", EDGE + flop.SLEW), ("v(xdut.nd)", "<", VDD / 2),
+                    ("v(Q)", ">", pytest.approx((1 - flop.SETTLED) * VDD))]
+    fall = flop.settled(ctx, "fall", 1, hold=40e-12)
+    assert fall == [("time", ">", pytest.approx(EDGE + 40e-12 + flop.SLEW)), ("v(xdut.ck4)", "<", VDD / 2),
+                    ("v(Q)", "<", pytest.approx(flop.SETTLED * VDD))]
 
 
 def test_grid_samples_both_data_values_at_every_set_up(monkeypatch):
@@ -292,3 +313,19 @@ def test_grid_samples_both_data_values_at_every_set_up(monkeypatch):
     assert sorted(curves) == [("fall", 0), ("fall", 1), ("rise", 0), ("rise", 1)]
     assert all(len(curve) == count for curve in curves.values())
     assert len(seen) == 4 * count
+
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_paths_report_the_worse_clock_edge(capsys, worse):
+    # D-to-Q 200 and 210 ps at one edge, 200 and 240 ps at the other
+    wide = {("up", 0): {0.0: 200e-12}, ("up", 1): {0.0: 240e-12}}
+    narrow = {("up", 0): {0.0: 200e-12}, ("up", 1): {0.0: 210e-12}}
+    other = "fall" if worse == "rise" else "rise"
+    curves = {(worse, old): wide[("up", old)] for old in (0, 1)}
+    curves.update({(other, old): narrow[("up", old)] for old in (0, 1)})
+    flop.emit_paths(context(), curves)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    assert figures["mismatch_pct"] == pytest.approx(40 / 240 * 100, abs=0.01)
+    assert figures["d_fall_ps"] == pytest.approx(240.0)
+    assert figures[f"d_fall_clk_{other}_ps"] == pytest.approx(210.0)
