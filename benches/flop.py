@@ -122,16 +122,17 @@ def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=Fa
     flop, vdd = ctx.flop, ctx.vdd
     _, vpw, vnw = bias
     lines = [f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    sources = []
     if flop.bias:
-        lines += [f"vnw VNW 0 {vdd + vnw:.4f}", f"vpw VPW 0 {vpw:.4f}"]
+        sources += [("vnw", "VNW", f"{vdd + vnw:.4f}"), ("vpw", "VPW", f"{vpw:.4f}")]
     if drivers:
         # the clock and data reach the cell through inverters on supplies of their own
+        sources += [("vclk", "CLKB", clock), ("vd", "DB", data)]
         lines += [f"vddclk VDDCLK 0 {vdd}", f"vddd VDDD 0 {vdd}",
-                  f"vclk CLKB 0 {clock}", f"vd DB 0 {data}",
                   "xclk CLKB CLK VDDCLK VSS VDDCLK VSS skb_inv_1",
                   "xd DB D VDDD VSS VDDD VSS skb_inv_1"]
     else:
-        lines += [f"vclk CLK 0 {clock}", f"vd D 0 {data}"]
+        sources += [("vclk", "CLK", clock), ("vd", "D", data)]
     lines.append(f"xdut {flop.ports} {flop.name}")
     if light:
         # the next stage of a shift register: its D on Q, its clock held
@@ -144,7 +145,7 @@ def deck(ctx, clock, data, stop, bias=("zero", 0.0, 0.0), probes=(), supplies=Fa
         vectors += ["i(vdd)"] + (["i(vnw)", "i(vpw)"] if flop.bias else [])
         vectors += ["i(vddclk)", "i(vddd)"] if drivers else []
     return ngspice.Job(f"{flop.name} bench", "\n".join(lines), tuple(vectors), stop, (ctx.netlist, LOAD_SPICE),
-                       tuple(until))
+                       tuple(until), tuple(sources))
 
 
 def run_all(ctx, jobs):
@@ -543,7 +544,8 @@ def main(argv=None):
         ctx = context(args)
         print(f"* {args.bench} on {ctx.flop.name} at {ctx.corner}, {ctx.vdd} V, netlist {ctx.netlist}")
         BENCHES[args.bench](ctx)
-        print(f"* {ctx.runner.count} transients at a {args.max_step:g} ps step limit")
+        print(f"* {ctx.runner.count} transients in {ctx.runner.processes} ngspice runs, at a {args.max_step:g} ps "
+              "step limit")
     except (BenchError, ngspice.SimulationError) as error:
         print(f"flop.py: {error}", file=sys.stderr)
         return 1

@@ -77,18 +77,47 @@ class Job:
     stop: float
     includes: tuple = ()
     until: tuple = ()       # (vector or "time", ">" or "<", value), all at once
+    sources: tuple = ()     # (name, node, value): a number or "PWL(...)" to ground, altered between runs
+
+    @property
+    def circuit_key(self):
+        """Jobs with the same key differ only in their sources' values, so one ngspice process runs them all."""
+        # alter cannot turn a PWL source into a DC one, so the kind of each source is part of the circuit
+        sources = tuple((name, node, is_pwl(value)) for name, node, value in self.sources)
+        return self.title, self.circuit, self.vectors, self.includes, sources
 
 
-def deck(job, corner, max_step):
-    for path in job.includes:
+def is_pwl(value):
+    return value.upper().startswith("PWL(") and value.endswith(")")
+
+
+def alter(name, value):
+    if is_pwl(value):
+        return f"alter @{name}[pwl] = [ {value[4:-1].strip()} ]"
+    return f"alter {name} = {value}"
+
+
+def deck(jobs, corner, max_step):
+    """A deck that runs the jobs one after another, each writing wave0.txt, wave1.txt and so on."""
+    first = jobs[0]
+    if any(job.circuit_key != first.circuit_key for job in jobs):
+        raise SimulationError("jobs of one deck must share their circuit")
+    for path in first.includes:
         if not Path(path).exists():
             raise SimulationError(f"netlist {path} does not exist")
-    lines = [f"* {job.title}", corner.header] + [f".include {path}" for path in job.includes]
-    lines += [job.circuit.rstrip("\n"), f".tran {PRINT_STEP:g} {job.stop:.6g} 0 {max_step:g}",
-              ".control", "set wr_singlescale"]
-    if job.until:
-        lines.append("stop " + " ".join(f"when {vector} {sense} {value:.6g}" for vector, sense, value in job.until))
-    lines += ["run", f"wrdata wave.txt {' '.join(job.vectors)}", "quit", ".endc", ".end"]
+    lines = [f"* {first.title}", corner.header] + [f".include {path}" for path in first.includes]
+    lines += [f"{name} {node} 0 {value}" for name, node, value in first.sources]
+    lines += [first.circuit.rstrip("\n"), ".control", "set wr_singlescale"]
+    for index, job in enumerate(jobs):
+        if index:
+            lines += [alter(name, value) for name, _, value in job.sources]
+        # delete clears the last run's stop conditions, and destroy its wave, so a failed run writes nothing
+        lines.append("delete all")
+        if job.until:
+            lines.append("stop " + " ".join(f"when {vector} {sense} {value:.6g}" for vector, sense, value in job.until))
+        lines += [f"tran {PRINT_STEP:g} {job.stop:.6g} 0 {max_step:g}",
+                  f"wrdata wave{index}.txt {' '.join(job.vectors)}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -178,25 +207,42 @@ def run_folder(base, slot):
     return folder
 
 
-def simulate(settings, job):
-    text = deck(job, settings.corner, settings.max_step)
+def simulate(settings, jobs):
+    text = deck(jobs, settings.corner, settings.max_step)
     env = dict(os.environ, OMP_NUM_THREADS="1")
 
     # the run folder belongs to the slot, so it is written and read while the slot is held
     with Slot(settings.slots, settings.slot_count) as slot:
         folder = run_folder(settings.folder, slot)
         (folder / "bench.sp").write_text(text)
-        wave = folder / "wave.txt"
-        if wave.exists():
+        waves = [folder / f"wave{index}.txt" for index in range(len(jobs))]
+        for wave in folder.glob("wave*.txt"):
             wave.unlink()
         result = subprocess.run([settings.program, "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                                 env=env)
         (folder / "bench.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not wave.exists():
+        if result.returncode != 0:
             raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode})")
-        columns = read_wave(wave, job.vectors)
-    check_length(columns, job, folder)
+        columns = []
+        for index, (job, wave) in enumerate(zip(jobs, waves)):
+            if not wave.exists():
+                raise SimulationError(f"ngspice wrote no wave for run {index} of {len(jobs)} in {folder}")
+            columns.append(read_wave(wave, job.vectors))
+    for job, wave in zip(jobs, columns):
+        check_length(wave, job, folder)
     return columns
+
+
+def batches(jobs, workers):
+    """Jobs of one circuit in runs of one ngspice process each, about one run a worker."""
+    groups = {}
+    for index, job in enumerate(jobs):
+        groups.setdefault(job.circuit_key, []).append(index)
+    runs = []
+    for indices in groups.values():
+        size = -(-len(indices) // workers)
+        runs += [indices[start:start + size] for start in range(0, len(indices), size)]
+    return runs
 
 
 class Runner:
@@ -206,13 +252,23 @@ class Runner:
         self.settings = Settings(corner, Path(folder), Path(slots or slots_folder()), slot_count or cores(),
                                  max_step, program)
         self.count = 0
+        self.processes = 0
 
     def run(self, jobs):
         """Waves of the jobs, in order, as {vector: [values]} with "time"."""
         jobs = list(jobs)
+        runs = batches(jobs, self.workers)
         self.count += len(jobs)
+        self.processes += len(runs)
         task = functools.partial(simulate, self.settings)
-        if self.workers <= 1 or len(jobs) <= 1:
-            return [task(job) for job in jobs]
-        with multiprocessing.Pool(min(self.workers, len(jobs))) as pool:
-            return pool.map(task, jobs)
+        work = [[jobs[index] for index in run] for run in runs]
+        if self.workers <= 1 or len(work) <= 1:
+            results = [task(run) for run in work]
+        else:
+            with multiprocessing.Pool(min(self.workers, len(work))) as pool:
+                results = pool.map(task, work)
+        waves = [None] * len(jobs)
+        for run, columns in zip(runs, results):
+            for index, wave in zip(run, columns):
+                waves[index] = wave
+        return waves
