@@ -114,7 +114,9 @@ def deck(jobs, corner, max_step):
         # delete clears the last run's stop conditions, and destroy its wave, so a failed run writes nothing
         lines.append("delete all")
         if job.until:
-            lines.append("stop " + " ".join(f"when {vector} {sense} {value:.6g}" for vector, sense, value in job.until))
+            # A stop met at the run's last point stays pending and ends the next run at once, so none may hold there.
+            until = list(job.until) + [("time", "<", job.stop * (1 - 1e-9))]
+            lines.append("stop " + " ".join(f"when {vector} {sense} {value:.12g}" for vector, sense, value in until))
         lines += [f"tran {PRINT_STEP:g} {job.stop:.6g} 0 {max_step:g}",
                   f"wrdata wave{index}.txt {' '.join(job.vectors)}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -158,7 +160,7 @@ def check_length(columns, job, folder):
         raise SimulationError(f"ngspice stopped at {end:.4g} s of {job.stop:.4g} s in {folder}")
 
 
-# slots: one limit on running ngspice processes, held across every process of the machine's runs
+# slots: one limit on running ngspice processes, shared by every runner that uses the same folder
 
 def slots_folder():
     return Path(os.environ.get("SKBIAS_NGSPICE_SLOTS", ROOT / "build/ngspice/slots"))

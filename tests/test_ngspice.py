@@ -240,3 +240,13 @@ def test_ngspice_runs_altered_sources_in_one_process(tmp_path):
 
 def ngspice_value_at(wave, time):
     return min(zip(wave["time"], wave["v(b)"]), key=lambda point: abs(point[0] - time))[1]
+
+
+def test_a_stop_met_only_at_the_last_point_leaves_the_next_run_alone(tmp_path):
+    # a 2 ns ramp sampled every 10 ps first passes 0.9995 V at its last point
+    source = (("v1", "a", "PWL(0 0 2n 1)"),)
+    until = (("v(a)", ">", 0.9995),)
+    jobs = [ngspice.Job("ramp", "r1 a 0 1k", ("v(a)",), 2e-9, (), until if index == 1 else (), source)
+            for index in range(3)]
+    waves = ngspice.Runner(CORNER, tmp_path / "runs", workers=1, slots=tmp_path / "slots").run(jobs)
+    assert [wave["time"][-1] for wave in waves] == pytest.approx([2e-9] * 3)
