@@ -10,7 +10,10 @@ review. A fault that more than one reviewer found is listed once, as rows 1
 to 12. Rows 13 to 16 come from a second reading of the plan and of the
 specification, in which nothing was simulated. Rows 17 to 21 come from one
 reviewer's reading of the plan change that followed, with schematic
-simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Where the part that a row
+simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Rows 24
+and 25 come from the review of the tap distance, the bias straps, the
+block's extraction and the budget, whose rows 22 and 23 go with the row ends
+and the routed block. Where the part that a row
 touches is not built yet, the row stands in the pending list, and its rule
 is stated here for the part that will carry it. Sections named in the table
 are those of the skbias architecture unless another document is given.
@@ -329,11 +332,49 @@ are those of the skbias architecture unless another document is given.
      - moderate
      - The t_D search asks only for a correct Q and reports the push-out at
        its optimum. The 10 % bound is for constraints.
-     - The decpff_timing bench and its second opinion.
-     - Bench decpff_timing follows it. The same bench gives sg13g2_dfrbpq_1
-       its D-to-Q minimum at a push-out of 11.9 % at tt, close to the 13 %
-       of the review, and skb_decpff_1 t_D of 288.5 ps at tt, where a plain
-       deck at the found set-ups gives 289.2 ps.
+     - The t_D search of bench decpff_paths and its second opinion.
+     - The t_D search follows it. It gives sg13g2_dfrbpq_1 its D-to-Q
+       minimum at a push-out of 11.9 % at tt, close to the 13 % of the
+       review, and skb_decpff_1 t_D of 288.5 ps at tt, where a plain deck at
+       the found set-ups gives 289.2 ps (schematic of commit 277210d, when
+       the search was a bench of its own).
+   * - 24
+     - The characterisation line of the budget counted one flip-flop. The
+       library has three, two dual-edge and one single-edge, which come to
+       about 4,500 transients of 1 s. With the gates that is 39 min on two
+       cores rather than 17, and the 2-core total comes near 72 min. The
+       bias study and the comparisons with the kit had no line at all.
+     - serious
+     - Every flip-flop is counted: 1,200 transients for each dual-edge one
+       and 600 for the single-edge one, with constraints searched in five
+       steps from the neighbouring point. The bias study has a line of its
+       own, and the kit's figures are constants taken once. The 2-core
+       column adds up to 47 min, and every change that adds runs measures CI
+       held to two cores. For the benches that exist, every transient runs
+       at a 10 ps step limit and ends once its outcome is fixed, and the
+       path delays and t_D share one set of curves.
+     - ``.ci/run`` on a clean clone held to two cores, recorded in the
+       budget note.
+     - The flip-flop benches now run about 940 transients in CI, where they
+       ran some 1,400 at a 1 ps step, and ``.ci/run`` held to two cores is
+       recorded in the budget note. Characterisation, the bias study and the
+       routed block are not built yet.
+   * - 25
+     - A pool per bench cannot hold the cores when the sign-off run starts
+       each bench once per corner, side by side. Thirteen bench runs, each
+       with a pool of one process per core, put up to 64 ngspice processes
+       on 8 cores.
+     - minor
+     - One limit on running ngspice processes, held across every process
+       of the machine.
+     - A test that starts two runners together and counts their ngspice
+       processes.
+     - ``skbias/ngspice.py`` takes a slot, one of a set of lock files with
+       one for each core, before it starts ngspice, and every runner draws
+       from the same set. ``test_two_runners_share_one_limit`` starts two
+       runner processes of four workers each on two slots, with a stand-in
+       for ngspice that logs its start and end, and finds at most two runs
+       at once.
 
 Two points that look like faults are not, as the first review found. The
 two balanced paths of the flip-flop move apart by only about 3 % from tt to

@@ -20,7 +20,7 @@ Three KLayout decks in `decks/` guard the isolated p-well: tie (every p-well and
 
 The command exits 0 when clean, 1 on findings and 2 when a rule could not run. `doc/decks.md` explains the rules and `doc/decks_kit.md` reports the run on the kit's library.
 
-skb_decpff_1, the dual-edge conditional pre-charge flip-flop, is drawn and passes the sign-off DRC, LVS, extraction, LEF and abutment checks. At 42 sites it is still too wide to sit between the taps of a block, and its figures after extraction are in `doc/decpff.md`. `benches/flop.py` measures its path balance, capture margin, race margin, function, conditional pre-charge and t_D, and the sign-off run judges the specification rows on the extracted netlist. `doc/decpff.md` describes the circuit, how it was reconstructed from the paper, its layout, and its timing beside the kit's sg13g2_dfrbpq_1.
+skb_decpff_1, the dual-edge conditional pre-charge flip-flop, is drawn and passes the sign-off DRC, LVS, extraction, LEF and abutment checks. At 42 sites it is still too wide to sit between the taps of a block, and its figures after extraction are in `doc/decpff.md`. `benches/flop.py` measures its path balance, capture margin, race margin, function, conditional pre-charge and t_D, and the sign-off run judges the specification rows on the extracted netlist. The benches run ngspice through `skbias/ngspice.py`, which holds every run of the checkout to one ngspice process a core. `doc/decpff.md` describes the circuit, how it was reconstructed from the paper, its layout, and its timing beside the kit's sg13g2_dfrbpq_1.
 
 The rest of the plan (the other flip-flops, Liberty, the access and lefpin decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
 

@@ -1,6 +1,32 @@
 # CI budget
 
-CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 later, so we keep the budget in run counts and measure each step on both. The figures below come from two runs of `.ci/run` on a clean clone of commit 6b9f1cf with an empty HOME: one with all 8 cores, and one held to 2 cores with `taskset -c 0,1`. The step times are the ones `.ci/run` prints, and the pytest time is the one pytest prints. Within the sign-off run the checks run side by side, so their own times overlap and add up to more than the run.
+CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 later, so we keep the budget in run counts and measure each step on both. The figures below come from two runs of `.ci/run` on clean clones of commit dfe8356 with an empty HOME: one with all 8 cores, and one held to 2 cores with `taskset -c 0,1`. The step times are the ones `.ci/run` prints, and the pytest time is the one pytest prints. The deck runs and the sign-off run are printed together by `.ci/run`, and were told apart by the times their reports were written. Within the sign-off run the checks run side by side, so their own times overlap and add up to more than the run. The plan columns are the lines of the plan's budget table for the steps that exist.
+
+| Step | Runs | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
+| --- | --- | --- | --- | --- | --- |
+| tool install and venvs | two venvs from PyPI | 1 min | 1 min | 36 s | 37 s |
+| stick compile, LEF, netlists, extraction | 6 cells, their views and the abutment array; extraction of 7 layouts in the sign-off run | 1 min | 2 min | 11 s, extraction 46 s | 11 s, extraction 191 s |
+| pytest and the decks | 288 tests, 66 of them for the decks; the decks on the array and on sg13g2_stdcell | 3 min | 4 min | pytest 150 s, decks 37 s | pytest 156 s, decks 36 s |
+| flip-flop benches | 926 transients at a 10 ps step limit (table below) | 2 min | 5 min | spec check 127 s | spec check 471 s |
+| rest of the sign-off run | DRC, LVS, the abutment check, four faults | 4 min | 8 min | 157 s for the whole sign-off run | 508 s for the whole sign-off run |
+| total | | 11 min | 20 min | 6 min 31 s | 12 min 28 s |
+
+The 8-core run used 21.7 min of CPU time (user and system), against 148 min for the run of commit 1399ec7 before the benches were cut. On 2 cores the sign-off run is held by its spec check: the benches start first and keep both cores busy, and DRC (138 s), LVS (191 s) and the abutment check (176 s) run beside them. Characterisation, the bias study, the routed block and its shift bench have 27 min of the 2-core column between them, and the 60 minutes leave another 13 min.
+
+| Bench | Corners | Transients per corner | Transients |
+| --- | --- | --- | --- |
+| decpff_paths | tt, ss | 147 at tt, 141 at ss: a 25 ps set-up grid of 21 points and the early point for each edge and data value, then four halving steps | 288 |
+| decpff_race | tt, ss, ff | 200: 20 early captures, 2 bracket runs and 7 bisection steps of 20 searches | 600 |
+| decpff_window | ss | 20 | 20 |
+| decpff_function | tt, ss, ff | 5 | 15 |
+| decpff_precharge | tt, ss, ff | 1 | 3 |
+| total | | | 926 |
+
+Each bench prints its own count as its last line. A transient costs about 0.6 s of CPU at the 10 ps limit, and about 0.4 s of that is fixed: reading the models and the dynamic gmin stepping of the operating point, which the stored state of two flip-flops needs. Capture transients end once their outcome is fixed (`doc/decpff.md`, section Benches), which saves little for that reason. Every ngspice process takes a slot first, one of a set of lock files with one for each core that the process may use (`skbias/ngspice.py`), so the twelve bench runs that the sign-off run starts side by side hold at most as many ngspice processes as there are cores. The next cut, if one is needed, is the race bench, for example three bias points at ff instead of five.
+
+## Earlier measurements
+
+Before the flip-flop, two runs of `.ci/run` on clean clones of commit 6b9f1cf with an empty HOME, one with all 8 cores and one held to 2 cores, gave the table below. Its plan columns are those of the plan's first budget.
 
 | Step | Runs | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 | --- | --- | --- | --- | --- | --- |

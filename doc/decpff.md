@@ -101,51 +101,68 @@ The benches sweep five bias points: zero, both wells reverse biased by 0.4 V (VP
 
 ## Benches
 
-`benches/flop.py` holds every bench. Each runs its own ngspice transients, one thread each, in a pool of workers, and prints its figures as "name = number". The sign-off run calls it through a `[[bench]]` per figure group, on the netlist that the run hands it. The load is four skb_inv_1 inputs, and the clock and data are 30 ps ramps.
+`benches/flop.py` holds every bench and prints its figures as "name = number". The sign-off run calls it through a `[[bench]]` per figure group, on the netlist that the run hands it. The load is four skb_inv_1 inputs, and the clock and data are 30 ps ramps. The transients go through the project's ngspice runner (`skbias/ngspice.py`), which the characteriser will share. It writes the corner header and a `.spiceinit` with the kit's OSDI models and one thread, and runs each ngspice process in the run folder of a slot. A slot is one of a set of lock files, one for each core the process may use, and every runner of the checkout draws from the same set (in `build/ngspice/slots`, or in the folder that `SKBIAS_NGSPICE_SLOTS` names). The twelve bench runs that the sign-off run starts side by side, one for each bench and corner, therefore never hold more ngspice processes than there are cores.
 
 | Bench | Prints | Corners | Transients per corner |
 | --- | --- | --- | --- |
-| decpff_paths | both path delays at both edges, mismatch_pct | tt | about 240: a 10 ps grid from -100 to 400 ps for each edge and data edge, then four halving steps around each least D-to-Q |
+| decpff_paths | both path delays at both edges, mismatch_pct, t_D, both optimal set-ups, both clock-to-Q and their push-out, the 10 % set-ups | tt, ss | about 150: a 25 ps grid from -100 to 400 ps for each edge and data edge, then four halving steps around each curve's least D-to-Q and around the t_D optimum |
 | decpff_window | capture_margin_ps | ss | 20: five bias points, two edges, two data values, D at the stated set-up |
-| decpff_race | margin_ps, cq_ps, hold_ps | tt, ss, ff | 220: five bias points, two edges, two data values, a hold bisection of eight steps, with Q driving one D input of a second skb_decpff_1 as in a shift register |
+| decpff_race | margin_ps, cq_ps, hold_ps | tt, ss, ff | 200: five bias points, two edges, two data values, a hold bisection of seven steps from -60 to 196 ps, with Q driving one D input of a second skb_decpff_1 as in a shift register |
 | decpff_function | errors | tt, ss, ff | 5: one sequence of 17 edges at each bias point |
 | decpff_precharge | S_N transitions while D = Q = 1, while D toggles, while D = Q = 0 | tt, ss, ff | 1 |
-| decpff_timing | t_D, both optimal set-ups, both clock-to-Q and their push-out, the 10 % set-ups | tt, ss | about 240, as decpff_paths |
+
+Every transient runs with a 10 ps step limit and a 1 ps print step (`.tran 1p STOP 0 10p`). A capture transient ends as soon as its outcome is fixed: past the edge and past the return of D, with the window's closing node below half supply and Q within 5 % of its new rail. Outside its windows the cell cannot change Q, so nothing that comes later can change the result. The reset stack conducts only in a window, and Mp6 can only pull Q up while Q is already high, because the pre-charge holds S_N high while Q is low. A bit that is lost runs the whole 0.5 ns after the edge. Much of the cost of a transient is fixed: of the 1.06 s that a 1.8 ns race transient at ff takes on its own, about 0.45 s goes to reading the models and finding the operating point before the first step. The runner therefore gives the transients of one circuit to as few ngspice processes as keep every worker busy, and alters the sources (clock, data and the two wells) between runs. One trap came with it: ngspice keeps a stop condition that is first met at the last point of a run pending, and the next run in the same process then stops at its first point. The runner adds `time < STOP` to every stop condition for that reason, and a test runs such a case in real ngspice.
 
 Every bench but the race bench loads Q with four skb_inv_1. The race is between one stage and the next in a shift register, so there Q drives one D input of a second skb_decpff_1: the lighter load gives the least clock-to-Q. A capture is a Q that ends within 10 % of its rail and whose clock-to-Q is at most 10 % above its value with early data (500 ps of set-up). Hold is the least time after the edge at which D may return to its old value and still give a capture. The t_D search follows the paper and asks only for a correct Q: t_D = max(t_DC,f + t_CQ,r, t_DC,r + t_CQ,f), least over every sampled pair of set-up times, where each clock-to-Q is the slower of the two data values. It then reports the push-out at the optimum.
+
+### Step limit
+
+Each kind of bench was run once more with a 1 ps step limit, on the same extracted netlist, to show what the 10 ps limit costs. Both columns come from `python3 benches/flop.py BENCH --corner CORNER --netlist NETLIST --max-step 10` (and `--max-step 1`) at commit 171c085, run outside the sign-off run on the netlist that `signoff run signoff/skbias.toml --only pex` extracted from the layout of commit 1399ec7. The layout has not changed since.
+
+| Bench | Figure | Corner | 10 ps | 1 ps | CPU time, 10 ps / 1 ps |
+| --- | --- | --- | --- | --- | --- |
+| decpff_paths | t_D | tt | 319.4 ps | 319.4 ps | 57 s / 234 s |
+| decpff_paths | path delay, D rising / D falling (worse edge) | tt | 252.3 / 262.1 ps | 252.5 / 261.9 ps | |
+| decpff_window | capture_margin_ps | ss | 70.0 ps | 70.3 ps | 11 s / 38 s |
+| decpff_race | margin_ps | ff | 35.1 ps | 36.1 ps | 126 s / 548 s |
+| decpff_race | early clock-to-Q, forward bias, rising edge | ff | 35.7 ps | 36.1 ps | |
+| decpff_function | errors, and Q after edge 6 with both wells and with the NWell reverse biased | ss | 2, 0.905 and 0.956 V | 2, 0.904 and 0.954 V | 12 s / 83 s |
+| decpff_precharge | S_N transitions: D = Q = 1, D toggling, D = Q = 0 | tt | 0, 10, 0 | 0, 10, 0 | 4 s / 28 s |
+
+Every pair agrees within 1 % or 1 ps. The race margin is the loosest, at 1.0 ps, and its least case moves: with the 10 ps limit it is the falling edge at zero bias, with 1 ps the rising edge at forward bias. Every early clock-to-Q of the race bench agrees within 0.4 ps, and each hold is equal in both runs or one bisection step (2 ps) apart. The CPU times (user and system) were taken with all ten runs side by side on 8 cores and show the ratio only. The same benches at commit dfe8356, before transients shared their ngspice processes, gave the same figures to the last digit.
 
 The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`). They are the least set-ups at which both data values keep their clock-to-Q within 10 % at ss over the bias range, 340 ps at full reverse bias, rounded up. The characteriser will replace them with its own tables.
 
 ## Results
 
-The extracted column comes from the sign-off run of `.ci/run` on a clean clone of commit e0c569f, whose spec check simulates the netlist of `signoff extract` (36.2 fF of wiring, sign-off figure skb_decpff_1.wiring_fF). The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
+The extracted column comes from the sign-off run of `.ci/run` on a clean clone of commit dfe8356, held to two cores, whose spec check simulates the netlist of `signoff extract` (36.2 fF of wiring, sign-off figure skb_decpff_1.wiring_fF) at the 10 ps step limit. The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
-| path delay, D rising (worse edge) | tt | 258.3 ps | 252.5 ps | |
-| path delay, D falling (worse edge) | tt | 263.9 ps | 261.9 ps | |
-| path mismatch | tt | 3.65 % | 3.61 % | at most 5 % |
-| capture margin, least over edges, data and bias | ss | 54.5 ps | 70.3 ps | at least 10 ps |
-| race margin into the next stage, least over edges and bias | tt / ss / ff | not run / not run / 36.7 ps | 51.6 / 40.2 / 35.5 ps | at least 20 ps |
+| path delay, D rising (worse edge) | tt | 258.3 ps | 252.3 ps | |
+| path delay, D falling (worse edge) | tt | 263.9 ps | 262.1 ps | |
+| path mismatch | tt | 3.65 % | 3.73 % | at most 5 % |
+| capture margin, least over edges, data and bias | ss | 54.5 ps | 70.0 ps | at least 10 ps |
+| race margin into the next stage, least over edges and bias | tt / ss / ff | not run / not run / 36.7 ps | 51.2 / 39.2 / 35.1 ps | at least 20 ps |
 | function errors | tt / ss / ff | not run | 0 / 2 / 0 | 0 |
 | S_N transitions with D = Q = 1 over ten edges | tt, ss, ff | not run | 0 | 0 |
 | S_N transitions with D toggling over ten edges | tt, ss, ff | not run | 10 | |
-| t_D | tt / ss | not run | 318.4 / 527.4 ps | stretch: 313.5 / 505.4 ps |
+| t_D | tt / ss | not run | 319.4 / 527.1 ps | stretch: 313.5 / 505.4 ps |
 
-Both capture margins are least at the falling edge with D = 1 and the PMOS reverse biased, and every race margin at the falling edge. The capture margin grows after extraction because the window closes later (382.0 against 325.2 ps in the least case) by more than clock-to-Q grows (311.7 against 270.8 ps). The two function errors are that same falling edge at ss with both wells, or the NWell alone, reverse biased: Q is at 0.90 and 0.95 V 450 ps after the edge, where the bench asks for 90 % of VDD (0.97 V). S_N takes about 200 ps to fall through the reverse-biased NMOS stack and Q another 200 ps to rise through Mp6, against the keeper's Mn8 until q_n falls. Scaling devices in a copy of the extracted netlist and running the same transient moved the time to 90 % from 477 ps by -13 ps for the S_N stack 15 % wider, -15 ps for the NAND pull-up 20 % wider, -21 ps for Mp6 10 % wider and -6 ps for Mnk 50 % wider. The S_N stack and the NAND pull-up together, with Mp6 14 % wider, came to 421 ps. Mp6 cannot grow in the present routing. We drew a trial layout (not kept) with three CLK fingers in the NAND pull-up (Mpnd1 3.15 um, Mpnd2 1.05 um) and the keeper's feedback devices as two-high stacks, 43 sites wide. Its sign-off run on the working tree passed DRC, LVS, the fault check and the function row (0 errors at every corner) with a capture margin of 93.6 ps, but the path mismatch rose to 5.33 % and the race margin at ss fell to 19.9 ps, because the falling-edge window opened earlier. A weaker second stage of the D delay, tried in copies of that extracted netlist, lowered the race margin at ss further (11.2 and 13.4 ps). So the row stays open, and the window and the two paths must be sized again together. The t_D stretch rows are missed by 2 % at tt and 4 % at ss, because the sizing gave up speed for the windows' margins.
+Both capture margins are least at the falling edge with D = 1 and the PMOS reverse biased, and every race margin at the falling edge. Since the paths and t_D share one bench, the sign-off run now also has the path delays at ss: there the mismatch is 6.01 % (400.5 against 426.1 ps, both at the falling edge). No row bounds it, because the paths are balanced at tt. The capture margin grows after extraction because the window closes later (381.3 against 325.2 ps in the least case) by more than clock-to-Q grows (311.4 against 270.8 ps). The two function errors are that same falling edge at ss with both wells, or the NWell alone, reverse biased: Q is at 0.905 and 0.956 V 450 ps after the edge, where the bench asks for 90 % of VDD (0.97 V). S_N takes about 200 ps to fall through the reverse-biased NMOS stack and Q another 200 ps to rise through Mp6, against the keeper's Mn8 until q_n falls. Scaling devices in a copy of the extracted netlist and running the same transient moved the time to 90 % from 477 ps by -13 ps for the S_N stack 15 % wider, -15 ps for the NAND pull-up 20 % wider, -21 ps for Mp6 10 % wider and -6 ps for Mnk 50 % wider. The S_N stack and the NAND pull-up together, with Mp6 14 % wider, came to 421 ps. Mp6 cannot grow in the present routing. We drew a trial layout (not kept) with three CLK fingers in the NAND pull-up (Mpnd1 3.15 um, Mpnd2 1.05 um) and the keeper's feedback devices as two-high stacks, 43 sites wide. Its sign-off run on the working tree passed DRC, LVS, the fault check and the function row (0 errors at every corner) with a capture margin of 93.6 ps, but the path mismatch rose to 5.33 % and the race margin at ss fell to 19.9 ps, because the falling-edge window opened earlier. A weaker second stage of the D delay, tried in copies of that extracted netlist, lowered the race margin at ss further (11.2 and 13.4 ps). So the row stays open, and the window and the two paths must be sized again together. The t_D stretch rows are missed by 2 % at tt and 4 % at ss, because the sizing gave up speed for the windows' margins.
 
-The timing table sets skb_decpff_1, extracted, beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py timing --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The figures of skb_decpff_1 come from the same sign-off run as the results above, and those of the kit cell from the run of commit dbfa203. The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
+The timing table sets skb_decpff_1, extracted, beside the kit's sg13g2_dfrbpq_1, measured with the same bench (`python3 benches/flop.py paths --cell sg13g2_dfrbpq_1 --corner tt`, and ss). The figures of skb_decpff_1 come from the same sign-off run as the results above, and those of the kit cell from the run of commit dbfa203, at a 1 ps step on a 10 ps grid. Run again at commit 171c085, the bench gives the kit cell a D-to-Q of 313.7 ps at tt and 505.3 ps at ss, so the constants stand. The kit cell is a single-edge flip-flop, so its D-to-Q at optimal set-up stands in the t_D column, as the paper does.
 
 | | skb_decpff_1 tt | skb_decpff_1 ss | sg13g2_dfrbpq_1 tt | sg13g2_dfrbpq_1 ss |
 | --- | --- | --- | --- | --- |
-| t_D, or D-to-Q at optimal set-up | 318.4 ps | 527.4 ps | 313.5 ps | 505.4 ps |
-| optimal set-up, rising / falling edge | 141.2 / 130.6 ps | 253.1 / 211.9 ps | 116.2 ps | 199.4 ps |
-| clock-to-Q at the optimum, rising / falling | 123.0 / 177.2 ps | 184.1 / 274.3 ps | 197.2 ps | 306.0 ps |
-| push-out at the optimum, rising / falling | -4.7 / -2.9 % | -3.0 / -2.3 % | 11.9 % | 12.3 % |
-| clock-to-Q with early data, rising / falling | 129.1 / 182.4 ps | 189.8 / 280.8 ps | 176.2 ps | 272.5 ps |
-| set-up for 10 % push-out, rising / falling | 190 / 150 ps | 290 / 230 ps | 120 ps | 210 ps |
+| t_D, or D-to-Q at optimal set-up | 319.4 ps | 527.1 ps | 313.5 ps | 505.4 ps |
+| optimal set-up, rising / falling edge | 142.2 / 129.7 ps | 253.1 / 212.5 ps | 116.2 ps | 199.4 ps |
+| clock-to-Q at the optimum, rising / falling | 122.2 / 177.2 ps | 183.4 / 274.0 ps | 197.2 ps | 306.0 ps |
+| push-out at the optimum, rising / falling | -5.0 / -2.9 % | -3.1 / -2.3 % | 11.9 % | 12.3 % |
+| clock-to-Q with early data, rising / falling | 128.7 / 182.4 ps | 189.3 / 280.5 ps | 176.2 ps | 272.5 ps |
+| set-up for 10 % push-out, rising / falling | 187.5 / 150 ps | 300 / 237.5 ps | 120 ps | 210 ps |
 
-A push-out below zero means that the slower data value was a little faster at the optimum than with early data. The energy per bit was measured only on the earlier schematic (85.5 fJ at tt and 67.2 fJ at ss against 50.3 and 40.1 fJ for the kit cell), by `python3 benches/flop.py energy` over 16 bits at 500 Mbit/s, with skb_decpff_1 clocked at 250 MHz and the kit cell at 500 MHz. It sums the cell's supplies (VDD, VNW and VPW) and the supplies of the two skb_inv_1 that drive CLK and D. Of the 85.5 fJ at tt, 15.4 fJ is the clock driver and 1.2 fJ the data driver. On that schematic the dual-edge cell was faster than the kit's flip-flop by about 8 % at tt and 10 % at ss and spent 70 % more energy per bit. Extracted and sized for its margins, it is slower by 2 % at tt and 4 % at ss. Its set-up is larger, mostly the D delay.
+A push-out below zero means that the slower data value was a little faster at the optimum than with early data. The set-ups for 10 % push-out are the least sampled set-ups that meet the bound, so where no halving step fell near them they are only as fine as the 25 ps grid. The energy per bit was measured only on the earlier schematic (85.5 fJ at tt and 67.2 fJ at ss against 50.3 and 40.1 fJ for the kit cell), by `python3 benches/flop.py energy` over 16 bits at 500 Mbit/s, with skb_decpff_1 clocked at 250 MHz and the kit cell at 500 MHz. It sums the cell's supplies (VDD, VNW and VPW) and the supplies of the two skb_inv_1 that drive CLK and D. Of the 85.5 fJ at tt, 15.4 fJ is the clock driver and 1.2 fJ the data driver. On that schematic the dual-edge cell was faster than the kit's flip-flop by about 8 % at tt and 10 % at ss and spent 70 % more energy per bit. Extracted and sized for its margins, it is slower by 2 % at tt and 4 % at ss. Its set-up is larger, mostly the D delay.
 
 ## Second opinions
 
