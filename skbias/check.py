@@ -255,6 +255,12 @@ def judge_counts(outcome, library):
 
 def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout", decks=DECKS, timeout=600.0):
     """Every rule's Outcome. CheckError where nothing can run at all."""
+    out = Path(out) if out else ROOT / "build" / "check" / Path(gds).stem
+
+    # a refused run must not leave the last run's results in its folder
+    for name in ("findings.lyrdb", "findings.txt", "summary.json"):
+        (out / name).unlink(missing_ok=True)
+
     library = read_library(library_path)
     try:
         kit = kits.load(library["kit"])
@@ -267,7 +273,6 @@ def check(gds, library_path, top=None, rules=RULES, out=None, klayout="klayout",
         raise CheckError(f"KLayout ({klayout}) is not installed")
     program = str(Path(program).resolve())
     decks = Path(decks).resolve()
-    out = Path(out) if out else ROOT / "build" / "check" / Path(gds).stem
     outcomes = []
 
     # A rule named twice would run twice into one folder and report each finding twice.

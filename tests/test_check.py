@@ -219,6 +219,15 @@ def test_second_run_into_one_folder(cells, clean_gds, tmp_path):
     assert markers.num_items() == 0
 
 
+def test_refused_run_leaves_no_results_behind(cells, tmp_path):
+    failing = tie.only_tap_removed(cells).write(tmp_path / "failing.gds")
+    out = tmp_path / "check"
+    options = ["--library", str(LIBRARY), "--out", str(out), "--rules", "tie"]
+    assert driver.main([str(failing)] + options) == 1
+    assert driver.main([str(tmp_path / "missing.gds")] + options) == 2
+    assert not any((out / name).exists() for name in ("findings.lyrdb", "findings.txt", "summary.json"))
+
+
 # driver parts
 @pytest.mark.parametrize("statuses, expected", [([1, 2], 2), ([2, 1], 2), ([0, 1], 1), ([1, 0], 1), ([0, 0], 0),
                                                 ([0, 2], 2), ([], 2)])
