@@ -355,10 +355,11 @@ are those of the skbias architecture unless another document is given.
        path delays and t_D share one set of curves.
      - ``.ci/run`` on a clean clone held to two cores, recorded in the
        budget note.
-     - The flip-flop benches now run about 940 transients in CI, where they
-       ran some 1,400 at a 1 ps step, and ``.ci/run`` held to two cores is
-       recorded in the budget note. Characterisation, the bias study and the
-       routed block are not built yet.
+     - The flip-flop benches now run 926 transients in CI, where they ran
+       some 1,400 at a 1 ps step, and the transients of one circuit share an
+       ngspice process. ``.ci/run`` held to two cores is recorded in the
+       budget note. Characterisation, the bias study and the routed block
+       are not built yet.
    * - 25
      - A pool per bench cannot hold the cores when the sign-off run starts
        each bench once per corner, side by side. Thirteen bench runs, each

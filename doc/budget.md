@@ -1,17 +1,17 @@
 # CI budget
 
-CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 later, so we keep the budget in run counts and measure each step on both. The figures below come from two runs of `.ci/run` on clean clones of commit dfe8356 with an empty HOME: one with all 8 cores, and one held to 2 cores with `taskset -c 0,1`. The step times are the ones `.ci/run` prints, and the pytest time is the one pytest prints. The deck runs and the sign-off run are printed together by `.ci/run`, and were told apart by the times their reports were written. Within the sign-off run the checks run side by side, so their own times overlap and add up to more than the run. The plan columns are the lines of the plan's budget table for the steps that exist.
+CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 later, so we keep the budget in run counts and measure each step on both. The figures below come from two runs of `.ci/run` on clean clones of commit d1918ae with an empty HOME: one with all 8 cores, and one held to 2 cores with `taskset -c 0,1`. The step times are the ones `.ci/run` prints, and the pytest time is the one pytest prints. The deck runs and the sign-off run are printed together by `.ci/run`, and were told apart by the times at which their reports were written. Within the sign-off run the checks run side by side, so their own times overlap and add up to more than the run. The plan columns are the lines of the plan's budget table for the steps that exist.
 
 | Step | Runs | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 | --- | --- | --- | --- | --- | --- |
-| tool install and venvs | two venvs from PyPI | 1 min | 1 min | 36 s | 37 s |
-| stick compile, LEF, netlists, extraction | 6 cells, their views and the abutment array; extraction of 7 layouts in the sign-off run | 1 min | 2 min | 11 s, extraction 46 s | 11 s, extraction 191 s |
-| pytest and the decks | 288 tests, 66 of them for the decks; the decks on the array and on sg13g2_stdcell | 3 min | 4 min | pytest 150 s, decks 37 s | pytest 156 s, decks 36 s |
-| flip-flop benches | 926 transients at a 10 ps step limit (table below) | 2 min | 5 min | spec check 127 s | spec check 471 s |
-| rest of the sign-off run | DRC, LVS, the abutment check, four faults | 4 min | 8 min | 157 s for the whole sign-off run | 508 s for the whole sign-off run |
-| total | | 11 min | 20 min | 6 min 31 s | 12 min 28 s |
+| tool install and venvs | two venvs from PyPI | 1 min | 1 min | 35 s | 31 s |
+| stick compile, LEF, netlists, extraction | 6 cells, their views and the abutment array; extraction of 7 layouts in the sign-off run | 1 min | 2 min | 9 s, extraction 26 s | 8 s, extraction 62 s |
+| pytest and the decks | 296 tests, 67 of them for the decks; the decks on the array and on sg13g2_stdcell | 3 min | 4 min | pytest 118 s, decks 26 s | pytest 118 s, decks 27 s |
+| flip-flop benches | 926 transients in 173 ngspice processes on 2 cores, at a 10 ps step limit (table below) | 2 min | 5 min | spec check 81 s | spec check 238 s |
+| rest of the sign-off run | DRC, LVS, the abutment check, four faults | 4 min | 8 min | 104 s for the whole sign-off run | 270 s for the whole sign-off run |
+| total | | 11 min | 20 min | 4 min 52 s | 7 min 34 s |
 
-The 8-core run used 21.7 min of CPU time (user and system), against 148 min for the run of commit 1399ec7 before the benches were cut. On 2 cores the sign-off run is held by its spec check: the benches start first and keep both cores busy, and DRC (138 s), LVS (191 s) and the abutment check (176 s) run beside them. Characterisation, the bias study, the routed block and its shift bench have 27 min of the 2-core column between them, and the 60 minutes leave another 13 min.
+The 8-core run used 14.4 min of CPU time (user and system) and the 2-core run 11.7 min, against about 134 min for commit e0c569f (section below). On 2 cores the sign-off run is held by its spec check: the benches start first and keep both cores busy, and DRC (49 s), LVS (61 s) and the abutment check (58 s) run beside them. The plan gives characterisation, the bias study, the routed block and its shift bench 27 min of the 2-core column, which with the 7 min 34 s measured here comes to about 35 min.
 
 | Bench | Corners | Transients per corner | Transients |
 | --- | --- | --- | --- |
@@ -22,7 +22,9 @@ The 8-core run used 21.7 min of CPU time (user and system), against 148 min for 
 | decpff_precharge | tt, ss, ff | 1 | 3 |
 | total | | | 926 |
 
-Each bench prints its own count as its last line. A transient costs about 0.6 s of CPU at the 10 ps limit, and about 0.4 s of that is fixed: reading the models and the dynamic gmin stepping of the operating point, which the stored state of two flip-flops needs. Capture transients end once their outcome is fixed (`doc/decpff.md`, section Benches), which saves little for that reason. Every ngspice process takes a slot first, one of a set of lock files with one for each core that the process may use (`skbias/ngspice.py`), so the twelve bench runs that the sign-off run starts side by side hold at most as many ngspice processes as there are cores. The next cut, if one is needed, is the race bench, for example three bias points at ff instead of five.
+Each bench prints its own count as its last line, with the number of ngspice processes that ran it. A 1.8 ns race transient run on its own costs about 1 s of CPU at the 10 ps limit, and about 0.45 s of that is fixed: reading the models and finding the operating point. The runner (`skbias/ngspice.py`) therefore runs the transients of one circuit in as few ngspice processes as keep its workers busy, altering the sources between runs. On 2 cores that is about five transients a process. With one process a transient, at commit dfe8356, the 8-core run took 21.7 min of CPU time, against 14.4 min here. Capture transients also end once their outcome is fixed (`doc/decpff.md`, section Benches). Every ngspice process takes a slot first, one of a set of lock files with one for each core that the process may use, so the twelve bench runs that the sign-off run starts side by side hold at most as many ngspice processes as there are cores. The next cut, if one is needed, is the race bench, for example three bias points at ff instead of five.
+
+An earlier 2-core run of commit dfe8356, with the 10 ps limit but one ngspice process a transient, took 12 min 28 s, of which the spec check took 471 s.
 
 ## Earlier measurements
 

@@ -135,7 +135,7 @@ The stated set-up times are 350 ps for both edges (`SETUP` in `benches/flop.py`)
 
 ## Results
 
-The extracted column comes from the sign-off run of `.ci/run` on a clean clone of commit dfe8356, held to two cores, whose spec check simulates the netlist of `signoff extract` (36.2 fF of wiring, sign-off figure skb_decpff_1.wiring_fF) at the 10 ps step limit. The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
+The extracted column comes from the sign-off run of `.ci/run` on a clean clone of commit d1918ae, held to two cores, whose spec check simulates the netlist of `signoff extract` (36.2 fF of wiring, sign-off figure skb_decpff_1.wiring_fF) at the 10 ps step limit. The schematic column comes from `benches/flop.py` run on its own on the schematic netlist of the same sizing, one bench and corner at a time (`python3 benches/flop.py window --corner ss --netlist ...`).
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
