@@ -3,7 +3,6 @@
 
 import argparse
 import itertools
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,10 +82,9 @@ def context(args):
     flop = FLOPS.get(args.cell)
     if flop is None:
         raise BenchError(f"unknown cell {args.cell}; known: {' '.join(FLOPS)}")
-    corner = ngspice.signoff_corner()
-    if corner is not None:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+    signoff = ngspice.signoff_bench()
+    if signoff is not None:
+        corner, netlist, folder = signoff
     else:
         corner = ngspice.corner(args.corner)
         netlist = Path(args.netlist) if args.netlist else (

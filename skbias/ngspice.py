@@ -46,19 +46,20 @@ def corner(name):
     return Corner(name, vdd, "\n".join([f".lib {library} mos_{process}", f".temp {temp}", f".param vdd={vdd}"]))
 
 
-def signoff_corner(environ=None):
-    """The corner of a sign-off [[bench]] run, or None outside one."""
+def signoff_bench(environ=None):
+    """(corner, netlist, folder) of a sign-off [[bench]] run, or None outside one."""
     environ = os.environ if environ is None else environ
     if "SIGNOFF_HEADER" not in environ:
         return None
     try:
         name, vdd = environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"])
+        netlist, folder = Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
     except (KeyError, ValueError) as error:
-        raise SimulationError(f"sign-off corner incomplete: {error}") from None
+        raise SimulationError(f"sign-off bench environment incomplete: {error}") from None
     header = Path(environ["SIGNOFF_HEADER"])
     if not header.exists():
         raise SimulationError(f"sign-off header {header} does not exist")
-    return Corner(name, vdd, f".include {header}")
+    return Corner(name, vdd, f".include {header}"), netlist, folder
 
 
 def spiceinit():
@@ -111,7 +112,7 @@ def deck(jobs, corner, max_step):
     for index, job in enumerate(jobs):
         if index:
             lines += [alter(name, value) for name, _, value in job.sources]
-        # delete clears the last run's stop conditions, and destroy its wave, so a failed run writes nothing
+        # delete clears the last run's stop conditions, and destroy drops its wave, so a failed run writes none
         lines.append("delete all")
         if job.until:
             # A stop met at the run's last point stays pending and ends the next run at once, so none may hold there.

@@ -67,18 +67,33 @@ def test_corner_header_names_the_process_and_temperature():
     assert "mos_ss" in header and ".temp 125" in header and ".param vdd=1.08" in header
 
 
-@pytest.mark.parametrize("environ, message", [
-    ({"SIGNOFF_HEADER": "/nonexistent/header.sp", "SIGNOFF_CORNER": "tt"}, "incomplete"),
-    ({"SIGNOFF_HEADER": "/nonexistent/header.sp", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2 V"}, "incomplete"),
-    ({"SIGNOFF_HEADER": "/nonexistent/header.sp", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}, "does not exist"),
+SIGNOFF = {"SIGNOFF_HEADER": "/nonexistent/header.sp", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_NETLIST": "/nonexistent/cell.spice", "SIGNOFF_DIR": "/nonexistent/run"}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"SIGNOFF_VDD": None}, "incomplete"),
+    ({"SIGNOFF_VDD": "1.2 V"}, "incomplete"),
+    ({"SIGNOFF_NETLIST": None}, "incomplete"),
+    ({"SIGNOFF_DIR": None}, "incomplete"),
+    ({}, "header .* does not exist"),
 ])
-def test_bad_signoff_corner_fails(environ, message):
+def test_bad_signoff_bench_fails(change, message):
+    environ = {name: value for name, value in {**SIGNOFF, **change}.items() if value is not None}
     with pytest.raises(ngspice.SimulationError, match=message):
-        ngspice.signoff_corner(environ)
+        ngspice.signoff_bench(environ)
 
 
-def test_outside_signoff_there_is_no_signoff_corner():
-    assert ngspice.signoff_corner({}) is None
+def test_signoff_bench_reads_its_corner_netlist_and_folder(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    corner, netlist, folder = ngspice.signoff_bench({**SIGNOFF, "SIGNOFF_HEADER": str(header)})
+    assert (corner.name, corner.vdd, corner.header) == ("tt", 1.2, f".include {header}")
+    assert (netlist, folder) == (Path("/nonexistent/cell.spice"), Path("/nonexistent/run"))
+
+
+def test_outside_signoff_there_is_no_signoff_bench():
+    assert ngspice.signoff_bench({}) is None
 
 
 # decks
