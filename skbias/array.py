@@ -1,9 +1,12 @@
 """The project's abutment array: rows laid out as a block would place them, with its netlist.
 
 Rows alternate MX and R0 from the bottom, so the first row is flipped and every p-well band is closed by
-the NWell of its two rows and by an endcap at each end. Each row walks all ordered pairs of row cells in
-both orientations, rotated by a different amount per row so that rows sharing a rail meet at many offsets,
-and a bias tap is added wherever the next would otherwise be more than the tap distance away.
+the NWell of its two rows and by an endcap at each end, which ties both wells. Each row walks all ordered
+pairs of row cells in both orientations, rotated by a different amount per row so that rows sharing a rail
+meet at many offsets. Where the next cell would end more than the tap distance past the last tie (the
+endcap or a bias tap), fill cells take the row out to the distance and a bias tap follows, so that every
+gap between ties is as wide as the distance allows, as a block's first and last rows are. The rows may be
+told which cell stands first, against the endcap.
 """
 
 import argparse
@@ -97,35 +100,75 @@ def place(layout, top, kit, template, rows, endcap, fill):
     return instances
 
 
-def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=4, name="skb_array"):
+def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=4, name="skb_array", firsts=()):
+    """firsts: the cell that stands first in each row, against its left endcap, for as many rows as given."""
     if rows < 2 or rows % 2:
         raise ArrayError("the array needs an even number of rows, two at least")
+    unknown = sorted(set(firsts) - set(row_cells))
+    if unknown:
+        raise ArrayError(f"{', '.join(unknown)} cannot stand first in a row: not one of the row cells")
+    if len(firsts) > rows:
+        raise ArrayError(f"{len(firsts)} first cells for {rows} rows")
     layout = read_cells(gds_dir, [*row_cells, tap, endcap, fill])
     height = round(template.height / layout.dbu)
     distance = round(template["taps.distance"] / layout.dbu)
-    width = cell_widths(layout, kit, [*row_cells, tap])
+    width = cell_widths(layout, kit, [*row_cells, tap, fill])
+    too_wide = sorted(cell for cell in row_cells if width[cell] > distance)
+    if too_wide:
+        raise ArrayError(f"{', '.join(too_wide)} is wider than the tap distance")
     top = layout.create_cell(name)
     walk = pair_walk([(cell, mirrored) for cell, mirrored in product(row_cells, (False, True))])
 
     lines = []
     for row in range(rows):
         shift = (row * 3) % (len(walk) - 1)
+        if row < len(firsts):
+            shift = next(index for index in range(len(walk) - 1)
+                         if walk[(shift + index) % (len(walk) - 1)] == (firsts[row], False))
+            shift = (row * 3 + shift) % (len(walk) - 1)
         sequence = walk[shift:-1] + walk[:shift] + [walk[shift]]
         placed = []
         since_tap = 0
+        # a row with a set first cell keeps the walk's taps out of its first gap, which fill takes instead
+        opening = row < len(firsts)
         for cell, mirrored in sequence:
-            if cell == tap:
-                since_tap = 0
-            elif since_tap + width[cell] > distance:
-                placed.append((tap, False))
-                since_tap = 0
-            placed.append((cell, mirrored))
-            since_tap += width[cell]
-        lines.append(placed)
+            items = [(cell, mirrored)]
+            if cell == tap and opening:
+                items = [(fill, False)] * (width[tap] // width[fill])
+            for cell, mirrored in items:
+                if cell != tap and since_tap + width[cell] > distance:
+                    placed += [(fill, False)] * ((distance - since_tap) // width[fill]) + [(tap, False)]
+                    since_tap, opening = 0, False
+                placed.append((cell, mirrored))
+                since_tap = 0 if cell == tap else since_tap + width[cell]
+        lines.append((placed, since_tap))
 
-    instances = place(layout, top, kit, template, lines, endcap, fill)
+    # rows end together, and their tails keep to the distance from the last tap to the right endcap
+    target = max(sum(width[cell] for cell, _ in placed) for placed, _ in lines)
+    while True:
+        padded = [pad(placed, since_tap, target - sum(width[cell] for cell, _ in placed), distance, width, tap, fill)
+                  for placed, since_tap in lines]
+        if all(line is not None for line in padded):
+            break
+        target += width[fill]
+
+    instances = place(layout, top, kit, template, padded, endcap, fill)
     label_rails(layout, top, kit, template, rows, height)
     return layout, top, netlist(name, instances, spice_dir)
+
+
+def pad(placed, since_tap, short, distance, width, tap, fill):
+    """placed with short taken up by fill, and a tap wherever the fill would run past the distance; None if
+    the last tap cannot fit."""
+    placed = list(placed)
+    while since_tap + short > distance:
+        run = min((distance - since_tap) // width[fill] * width[fill], short - width[tap])
+        if run < 0:
+            return None
+        placed += [(fill, False)] * (run // width[fill]) + [(tap, False)]
+        short -= run + width[tap]
+        since_tap = 0
+    return placed + [(fill, False)] * (short // width[fill])
 
 
 def label_rails(layout, top, kit, template, rows, height):
@@ -163,6 +206,8 @@ def main(argv=None):
     parser.add_argument("--endcap", default="skb_endcap")
     parser.add_argument("--fill", default="skb_fill_1")
     parser.add_argument("--rows", type=int, default=4)
+    parser.add_argument("--first", nargs="*", default=["skb_decpff_1", "skb_inv_1"],
+                        help="the cell first in each row, against its endcap, from the bottom row up")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--spice", type=Path, default=ROOT / "build" / "spice")
     parser.add_argument("--name", default="skb_array")
@@ -173,7 +218,7 @@ def main(argv=None):
         return 2
     try:
         layout, top, text = build(*loaded, args.gds, args.spice, args.cells, args.tap, args.endcap, args.fill,
-                                  args.rows, args.name)
+                                  args.rows, args.name, args.first)
     except ArrayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

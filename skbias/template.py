@@ -76,6 +76,8 @@ def check(template, kit):
     need(template["wells.nwell_side"] >= rule("NW.c") - template["edge.activ_side"], "NWell side overhang under NW.c")
     need(template["wells.nwell_side"] < template["wells.nbulay_reach"] - template["edge.activ_side"],
          "NWell must stay inside nBuLay at the cell sides")
+    need(template["taps.distance"] / 2 <= min(rule("LU.a"), rule("LU.b")),
+         "taps so far apart that the middle of a gap lies past LU.a or LU.b from both")
     need(0 < template["bias.vpw_track"] < template["signal.first_track"] <= template["signal.last_track"]
          < template["bias.vnw_track"] < template["site.tracks"], "tracks out of order")
     for key in ("site.width", "rails.width", "bias.width", "signal.wire_width", "signal.pin_width", "edge.activ",

@@ -473,3 +473,48 @@ def test_every_pin_takes_a_via_on_a_metal2_track(kit, template, name):
                     if box[0] <= track - via // 2 - end and track + via // 2 + end <= box[2]
                     and box[3] - box[1] >= via + 2 * side]
         assert landings, f"pin {net} of {name} takes no Via1 on a Metal2 track"
+
+
+# Endcap
+
+ENDCAP = "cell case\nsites {sites}\n\nwall\ntap VPW\ntap VNW\n"
+
+
+def test_endcap_tie_keeps_the_isolated_pwell_rules(kit, template):
+    shapes, compiler = compiled(ENDCAP.format(sites=3), kit, template)
+    activ, nwell, nbulay = (region(shapes, layer) for layer in ("Activ.drawing", "NWell.drawing", "nBuLay.drawing"))
+    tie = activ & db.Region(db.Box(0, 0, compiler.width, nm(template["wells.nwell_y"])))
+    assert tie.count() == 1
+    assert tie.area() >= nm(kit.rule("Act.d") * 1000)
+    assert (tie & nwell).is_empty()
+    # the wall stands exactly nmosi.c from the tie
+    assert tie.separation_check(nwell, limit(kit, "nmosi.c")).count() == 0
+    assert tie.separation_check(nwell, limit(kit, "nmosi.c") + 1).count() > 0
+    assert (tie.sized(limit(kit, "nmosi.b")) - nbulay).is_empty()
+    # past the outer side nBuLay stays under the wall; below the VSS edge the partner row's wall covers it
+    outside = db.Region(db.Box(-10000, 0, 0, nm(template.height)))
+    assert ((nbulay & outside) - nwell).is_empty()
+    assert not (nbulay & outside).is_empty()
+    ring = (nwell & nbulay) & db.Region(db.Box(-10000, 0, compiler.width, nm(template["wells.nwell_y"])))
+    assert ring.bbox().width() >= limit(kit, "nmosi.d")
+
+
+def test_endcap_tie_is_contacted_and_in_psd(kit, template):
+    shapes, compiler = compiled(ENDCAP.format(sites=3), kit, template)
+    activ, psd, contacts = (region(shapes, layer) for layer in ("Activ.drawing", "pSD.drawing", "Cont.drawing"))
+    tie = activ & db.Region(db.Box(0, 0, compiler.width, nm(template["wells.nwell_y"])))
+    assert not contacts.interacting(tie).is_empty()
+    assert (tie.sized(limit(kit, "pSD.c1")) - psd).is_empty()
+
+
+def test_endcap_too_narrow_for_its_tie(kit, template):
+    with pytest.raises(StickError, match="too narrow for an NWell wall with a P\\+ tie"):
+        compiled(ENDCAP.format(sites=2), kit, template)
+
+
+def test_endcap_without_tie_keeps_its_wall(kit, template):
+    shapes, compiler = compiled("cell case\nsites 2\n\nwall\n", kit, template)
+    nwell = region(shapes, "NWell.drawing")
+    wall = nwell & db.Region(db.Box(-10000, 0, compiler.width, nm(template["wells.nwell_y"])))
+    assert wall.bbox().right == compiler.width - compiler.rules.wall_inset
+    assert region(shapes, "nBuLay.drawing").bbox().left == 0

@@ -25,7 +25,7 @@ class Rules:
     def __post_init__(self):
         rule, tpl = self.kit.rule, self.template
         names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.d",
-                 "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.c", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.k",
+                 "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.b", "nmosi.c", "nmosi.d", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.k",
                  "V1.a", "V1.c", "V1.c1", "Mn.a", "Mn.b"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
@@ -185,6 +185,7 @@ class Compiler:
         self.bars = {}
         self.landings = []
         self.metal2 = []
+        self.tie = None          # (left, right) of an endcap's P+ tie
 
     def fail(self, line, text):
         raise StickError(self.stick.path, line, text)
@@ -199,6 +200,7 @@ class Compiler:
         self.x0 = r.down((self.width - span) // 2)
         if stick.taps and stick.rows:
             self.fail(stick.taps[0][1], "a tap goes in a cell of its own, with no transistor rows")
+        self.tie = self.wall_tie() if stick.wall and any(net == "VPW" for net, _ in stick.taps) else None
         for kind, row in stick.rows.items():
             self.strips[kind] = self.place_strips(kind, row)
         self.frame()
@@ -264,8 +266,11 @@ class Compiler:
         above = r.up(max(r["NW.c"] - (height - r.rail_contact("pmos")[3]), 0))
         s.box("NWell.drawing", -r.nwell_side, r.nwell_y, width + r.nwell_side, height + above)
         reach = r.nbulay_reach
-        # an endcap's nBuLay stops at its outer side, under its NWell wall
-        left = 0 if self.stick.wall else -(reach - r.activ_side)
+        # an endcap's nBuLay stops under its NWell wall: at its outer side, or nmosi.b short of its P+ tie
+        if self.stick.wall:
+            left = self.tie[0] - r["nmosi.b"] if self.tie else 0
+        else:
+            left = -(reach - r.activ_side)
         s.box("nBuLay.drawing", left, -(reach - r.activ_edge), width + reach - r.activ_side, height)
 
         # Every cell carries pSD along its VDD edge, so that the band runs unbroken along the row and merges
@@ -274,7 +279,7 @@ class Compiler:
         bottom = r.psd_y if "pmos" in self.stick.rows else r.psd_band
         s.box("pSD.drawing", 0, bottom, width, height)
         # in an endcap the p-well is the strip beside the wall
-        label_x = width - r.wall_inset // 2 if self.stick.wall else width // 2
+        label_x = (width + self.wall_edge()) // 2 if self.stick.wall else width // 2
         s.text("Substrate.text", "VPW", label_x, r.nwell_y - r.pitch // 2)
         s.text("NWell.drawing", "VNW", width // 2, r.nwell_y + r.pitch // 2)
 
@@ -524,36 +529,63 @@ class Compiler:
 
     def tap(self, net, line):
         r, s = self.rules, self.shapes
-        width = self.width - 2 * r.activ_side
         height = 2 * r.diffusion_half
+        if net == "VPW" and self.tie:
+            left, right = self.tie
+        else:
+            left, right = r.activ_side, self.width - r.activ_side
+        width = right - left
         if width * height < r["Act.d"] * 1000 or width < height:
             self.fail(line, "the cell is too narrow for a tap")
         bottom, top = r.vpw if net == "VPW" else r.vnw
         y = (bottom + top) // 2
-        left = r.activ_side
-        activ = (left, y - height // 2, left + width, y + height // 2)
+        activ = (left, y - height // 2, right, y + height // 2)
         s.box("Activ.drawing", *activ)
         half = r["Cnt.a"] // 2
-        for start in r.spread(left + r["Cnt.c"], left + width - r["Cnt.c"]):
+        for start in r.spread(left + r["Cnt.c"], right - r["Cnt.c"]):
             s.box("Cont.drawing", start, y - half, start + r["Cnt.a"], y + half)
         if net == "VPW":
-            # the tap's pSD spans the cell so that taps side by side merge it (pSD.b); a neighbour's
-            # N+ Activ stays the side keep-out away, which pSD.d asks
+            # the tap's pSD reaches the inner side so that it merges with a tap beside it (pSD.b); a
+            # neighbour's N+ Activ stays the side keep-out away, which pSD.d asks. A bias tap's spans the cell,
+            # an endcap's starts pSD.c1 before its tie, clear of the wall.
+            psd_left = left - r["pSD.c1"] if self.tie else 0
             margin = r["pSD.c1"]
-            while self.width * (height + 2 * margin) < r["pSD.k"] * 1000 or height + 2 * margin < r["pSD.a"]:
+            while ((self.width - psd_left) * (height + 2 * margin) < r["pSD.k"] * 1000
+                   or height + 2 * margin < r["pSD.a"]):
                 margin += r.grid
             if activ[1] - margin < r.psd_edge or activ[3] + margin > r.nwell_y:
                 self.fail(line, "the tap's pSD does not fit in the cell")
-            s.box("pSD.drawing", 0, activ[1] - margin, self.width, activ[3] + margin)
+            s.box("pSD.drawing", psd_left, activ[1] - margin, self.width, activ[3] + margin)
+
+    def wall_tie(self):
+        """(left, right) of an endcap's P+ tie: the narrowest bar of Act.d area at the inner side, so that
+        the wall and the nBuLay under it can stay nmosi.c and nmosi.b outside it."""
+        r = self.rules
+        height = 2 * r.diffusion_half
+        width = max(r.up(-(-r["Act.d"] * 1000 // height)), height)
+        right = self.width - r.activ_side
+        return right - width, right
+
+    def wall_edge(self):
+        """Inner edge of an endcap's NWell wall: NW.b/2 short of the inner side, or nmosi.c short of its tie."""
+        r = self.rules
+        if self.tie:
+            return r.down(self.tie[0] - r["nmosi.c"])
+        return self.width - r.wall_inset
 
     def wall(self, line):
-        """NWell from the outer (left) side to NW.b/2 short of the inner side. The p-well band then ends
-        inside the wall, with no p region over nBuLay left outside the ring."""
+        """NWell from past the outer (left) side to the wall's inner edge. The p-well band then ends inside the
+        wall, with no p region over nBuLay left outside the ring. With a P+ tie the nBuLay under the wall must
+        reach nmosi.b past the tie and still stop under the NWell, and the NWell over it must be nmosi.d wide."""
         r = self.rules
-        inset = r.wall_inset
-        if self.width - inset < r["NW.a"]:
+        edge = self.wall_edge()
+        if self.tie:
+            nbulay = self.tie[0] - r["nmosi.b"]
+            if nbulay < -r.nwell_side or edge - nbulay < r["nmosi.d"]:
+                self.fail(line, "the cell is too narrow for an NWell wall with a P+ tie beside it")
+        elif self.width - r.wall_inset < r["NW.a"]:
             self.fail(line, "the cell is too narrow for an NWell wall")
-        self.shapes.box("NWell.drawing", -r.nwell_side, 0, self.width - inset, r.nwell_y)
+        self.shapes.box("NWell.drawing", -r.nwell_side, 0, edge, r.nwell_y)
 
 
 def compile_stick(stick, kit, template):

@@ -71,6 +71,7 @@ class Array:
         self.height = cells.template.height
         self.pitch = cells.template.track_pitch
         self.nwell_y = cells.template["wells.nwell_y"]
+        self.endcap = ENDCAP
 
     def layer(self, name):
         return self.layout.layer(*self.kit.layer(name))
@@ -80,7 +81,7 @@ class Array:
 
     def place(self, rows):
         rows = [[(cell, False) if isinstance(cell, str) else cell for cell in row] for row in rows]
-        place(self.layout, self.top, self.kit, self.template, rows, ENDCAP, FILL)
+        place(self.layout, self.top, self.kit, self.template, rows, self.endcap, FILL)
         label_rails(self.layout, self.top, self.kit, self.template, len(rows), round(self.height / self.dbu))
         return self
 
@@ -89,6 +90,16 @@ class Array:
         cell = self.layout.create_cell(name)
         cell.copy_tree(self.cell(base))
         return cell
+
+    def untie_endcaps(self):
+        """Rows placed from here on end in endcaps without their P+ tie, so that a band's bias taps are its
+        only ties to VPW."""
+        variant = self.variant(ENDCAP, "skb_endcap_no_ptie")
+        band = db.DBox(-self.height, -self.height, self.height, self.nwell_y)
+        for layer in ("Activ.drawing", "Cont.drawing", "pSD.drawing"):
+            self.cut(variant, layer, band)
+        self.endcap = variant.name
+        return self
 
     def cut(self, cell, layer, box=None):
         """Removes a box (um) from the polygons of a layer, or all of them; texts on the layer stay."""

@@ -68,7 +68,9 @@ def ring_exactly_nmosi_d(cells):
 
 def ring_one_step_short(cells):
     array, outline = thin_ring(cells, 1)
-    return expect(array, findings={"ring": 1}, where={"ring": outline}, says={"ring": "narrower than nmosi.d"})
+    # the thin part lies under the wall's NWell, which reaches past the endcap's outer side
+    wall = db.DBox(outline.left - array.template["wells.nwell_side"], outline.bottom, outline.right, outline.top)
+    return expect(array, findings={"ring": 1}, where={"ring": wall}, says={"ring": "narrower than nmosi.d"})
 
 
 # Review case 16: a run of fill without nBuLay. The neighbours' nBuLay reaches past their sides by nbulay_reach
@@ -122,11 +124,13 @@ def nbulay_gap_open_inner_row(cells):
     return nbulay_gap_open(cells, 2)
 
 
-def fill_band_open(cells):
-    """Band 1 holds fill only, no Activ at all, and one of its endcap walls is removed. The p-well still lies
-    over nBuLay and is open to the substrate, which the ring rule asks to be reported."""
+def fill_band(cells, tied):
+    """Band 1 holds fill only and one of its endcap walls is removed. The p-well still lies over nBuLay and is
+    open to the substrate, which the ring rule asks to be reported."""
     array = cells.array()
-    variant = array.variant(ENDCAP, "skb_endcap_open")
+    if not tied:
+        array.untie_endcaps()
+    variant = array.variant(array.endcap, "skb_endcap_open")
     array.cut(variant, "NWell.drawing", wall_box(array))
     array.place([ROWS[0], ROWS[1], [FILL] * 4, [FILL] * 4])
     array.swap(2, 0, variant.name)
@@ -134,5 +138,15 @@ def fill_band_open(cells):
     return expect(array, findings={"ring": 1}, where={"ring": band}, says={"ring": "not enclosed by NWell"})
 
 
+def fill_band_open(cells):
+    """With endcaps stripped of their P+ tie the band holds no Activ at all."""
+    return fill_band(cells, tied=False)
+
+
+def fill_band_open_library_endcap(cells):
+    """The library's endcaps put their P+ tie, which is Activ, in the band."""
+    return fill_band(cells, tied=True)
+
+
 CASES = [wall_removed, wall_gap, ring_exactly_nmosi_d, ring_one_step_short, nbulay_gap_closed, nbulay_gap_open,
-         nbulay_gap_open_inner_row, fill_band_open]
+         nbulay_gap_open_inner_row, fill_band_open, fill_band_open_library_endcap]

@@ -1,4 +1,5 @@
-# tie: untied bands, taps without contacts and bands that reach VPW only inside cells
+# tie: untied bands, taps without contacts and bands that reach VPW only inside cells. The endcaps tie every
+# band at its row ends, so the cases about taps take their P+ ties out.
 
 import klayout.db as db
 
@@ -14,12 +15,12 @@ ONE_TAP = [
 
 
 def only_tap_kept(cells):
-    array = cells.array(ONE_TAP)
+    array = cells.array().untie_endcaps().place(ONE_TAP)
     return expect(array, findings={"tie": 0}, counts={"tie": {"pwells": 2, "nwells": 1}})
 
 
 def only_tap_removed(cells):
-    array = cells.array(substitute(ONE_TAP, {0}, TAP, cells.fill_for(TAP)))
+    array = cells.array().untie_endcaps().place(substitute(ONE_TAP, {0}, TAP, cells.fill_for(TAP)))
     return expect(array, findings={"tie": 1}, where={"tie": array.band(0)}, says={"tie": "reaches no VPW"},
                   counts={"tie": {"pwells": 2, "nwells": 1}})
 
@@ -37,7 +38,7 @@ def without_vpw_contacts(array, tap, keep):
 
 
 def tap_contact_gone(cells):
-    array = cells.array()
+    array = cells.array().untie_endcaps()
     name, _ = without_vpw_contacts(array, TAP, 0)
     array.place(substitute(ONE_TAP, {0}, TAP, name))
     return expect(array, findings={"tie": 1}, where={"tie": array.band(0)}, says={"tie": "reaches no VPW"})
@@ -45,7 +46,7 @@ def tap_contact_gone(cells):
 
 def wide_tap_in_band(cells, keep):
     """The 4-site tap, with only some of its VPW contacts kept, as the one tap of band 0."""
-    array = cells.array()
+    array = cells.array().untie_endcaps()
     name, count = without_vpw_contacts(array, WIDE_TAP, keep)
     assert count > 1
     array.place(substitute(ONE_TAP, {0}, TAP, name))
@@ -71,9 +72,15 @@ TAPPED = [
 
 
 def untied_band(cells):
-    array = cells.array(substitute(TAPPED, {2, 3}, TAP, cells.fill_for(TAP)))
+    array = cells.array().untie_endcaps().place(substitute(TAPPED, {2, 3}, TAP, cells.fill_for(TAP)))
     return expect(array, findings={"tie": 1}, where={"tie": array.band(1)}, says={"tie": "reaches no VPW"},
                   counts={"tie": {"pwells": 2, "nwells": 1}})
+
+
+def band_tied_by_endcaps(cells):
+    """Band 1 has no bias tap, and its endcaps' P+ ties are all that reach VPW."""
+    array = cells.array(substitute(TAPPED, {2, 3}, TAP, cells.fill_for(TAP)))
+    return expect(array, findings={"tie": 0}, counts={"tie": {"pwells": 2, "nwells": 1}})
 
 
 def band_without_top_pin(cells):
@@ -106,4 +113,4 @@ def band_pinned_on_metal2(cells):
 
 
 CASES = [only_tap_kept, only_tap_removed, tap_contact_gone, wide_tap_contacts_gone, wide_tap_one_contact_left,
-         untied_band, band_without_top_pin, band_with_one_top_pin, band_pinned_on_metal2]
+         untied_band, band_tied_by_endcaps, band_without_top_pin, band_with_one_top_pin, band_pinned_on_metal2]
