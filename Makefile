@@ -17,7 +17,7 @@ SKBIAS := skbias/kit.py skbias/template.py $(wildcard skbias/stick/*.py) templat
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
 
-.PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-kit
+.PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-kit tap-positions
 
 DECK_PICTURES := $(BUILD)/doc/decks_tie.png $(BUILD)/doc/decks_ring.png $(BUILD)/doc/decks_leak.png
 
@@ -66,9 +66,10 @@ $(BUILD)/verilog/%.v: $(BUILD)/spice/%.spice skbias/verilog.py .venv/.done
 # that cannot run is not
 decks: decks-array decks-kit
 
-decks-array: $(ARRAY) $(DECKS) decks/libraries/skbias.toml
+decks-array: $(ARRAY) $(DECKS) decks/libraries/skbias.toml skbias/ties.py
 	$(PYTHON) -m skbias.check $(BUILD)/array/skb_array.gds --library decks/libraries/skbias.toml \
 		--out $(BUILD)/check/skb_array
+	$(PYTHON) -m skbias.ties $(BUILD)/array/skb_array.gds --out $(BUILD)/array/skb_array.ties.txt
 
 decks-kit: $(DECKS) decks/libraries/sg13g2_stdcell.toml .venv/.done
 	$(PYTHON) -m skbias.check $(KIT_GDS) --library decks/libraries/sg13g2_stdcell.toml \
@@ -79,6 +80,10 @@ decks-kit: $(DECKS) decks/libraries/sg13g2_stdcell.toml .venv/.done
 $(DECK_PICTURES) &: $(DECKS) doc/decks_picture.py doc/picture.py $(wildcard tests/cases/*.py) $(SKBIAS) .venv/.done
 	mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/decks_picture.py $(BUILD)/doc
+
+# where OpenROAD's tapcell puts the ties at the template's distance
+tap-positions: views
+	openroad -no_init -exit doc/tap_positions.tcl | grep '^row'
 
 $(BUILD)/doc/skb_inv_1.png: $(BUILD)/gds/skb_inv_1.gds doc/picture.py
 	mkdir -p $(BUILD)/doc
