@@ -10,10 +10,10 @@ review. A fault that more than one reviewer found is listed once, as rows 1
 to 12. Rows 13 to 16 come from a second reading of the plan and of the
 specification, in which nothing was simulated. Rows 17 to 21 come from one
 reviewer's reading of the plan change that followed, with schematic
-simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Rows 24
-and 25 come from the review of the tap distance, the bias straps, the
-block's extraction and the budget, whose rows 22 and 23 go with the row ends
-and the routed block. Where the part that a row
+simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Rows 22,
+24 and 25 come from the review of the tap distance, the bias straps, the
+block's extraction and the budget, whose row 23 goes with the routed block.
+Where the part that a row
 touches is not built yet, the row stands in the pending list, and its rule
 is stated here for the part that will carry it. Sections named in the table
 are those of the skbias architecture unless another document is given.
@@ -84,13 +84,16 @@ are those of the skbias architecture unless another document is given.
        rows but only every 2D, staggered, in the inner rows. With D = 20 an
        inner cell can be 39 um from the nearest tap of its own row.
      - moderate
-     - The tap policy is stated per band of two rows and uses
-       ``tapcell -distance 10``. The routed block reports its worst
-       band-wise tap distance (section Library template). The template
-       already holds a tap distance of 10 um.
-     - The kit's LU.b rule in the sign-off DRC of the routed block, and the
-       block's tap-distance figure.
-     - Not built yet.
+     - The tap policy is stated per band of two rows, so the two rows of a
+       band hold a tap every D between them. D was 10 um at first and is now
+       23 um, set by the widest row cell (row 22 and review row L1), which
+       leaves the middle of a gap about 11.3 um from a tap along the row.
+       The array and the routed block report their worst distance from an
+       Activ to a tie of its well.
+     - The kit's LU.a and LU.b in the sign-off DRC of the array and the
+       routed block, and their tie-distance figures.
+     - The array passes the sign-off DRC, and its worst tie distance is
+       11.58 um. The block is not built yet.
    * - 5
      - A set-up of -40 ps made "30 % shorter" by scaling becomes -28 ps,
        which moves the data earlier, so a correct value is reported as
@@ -338,6 +341,27 @@ are those of the skbias architecture unless another document is given.
        review, and skb_decpff_1 t_D of 288.5 ps at tt, where a plain deck at
        the found set-ups gives 289.2 ps (schematic of commit 277210d, when
        the search was a bench of its own).
+   * - 22
+     - With ``tapcell -distance 23`` the first tap of a row stands 22.08 um
+       past the row start (22.56 um in inner rows), and the endcap had no
+       tie. A row of endcap, skb_decpff_1 and a tap 22.08 um in gave LU.a on
+       the flip-flop's P+ Activ, 21.06 um from its nearest N+ tie, and an
+       inverter against the endcap gave LU.a and LU.b at 20.2 um. The
+       abutment array, which lays cells up to the tap distance before its
+       first tap, fails the same way once the distance is 23.
+     - serious
+     - Every row end is tied. skb_endcap grows from 2 to 3 sites and holds a
+       P+ tie to VPW beside its wall and an N+ tie to VNW in its NWell, so
+       tapcell places the ties with the endcaps. The worst distance from an
+       Activ to a tie of its well, row ends included, is reported for the
+       array by ``python -m skbias.ties``, and the kit's DRC judges LU.a and
+       LU.b (template notes, section Taps and endcaps).
+     - The abutment array, whose bottom row starts with skb_decpff_1 and
+       next row with skb_inv_1 against the endcap, each with its first tap
+       22.56 um away. The sign-off run's drc check runs the kit's deck on
+       it, and ``make decks-array`` reports its tie distances.
+     - The sign-off drc check passes on the array with LU.a and LU.b, and
+       its worst tie distance is 11.58 um. The block is not built yet.
    * - 24
      - The characterisation line of the budget counted one flip-flop. The
        library has three, two dual-edge and one single-edge, which come to
@@ -732,7 +756,11 @@ for it.
        in inner rows, so a block needs at least four rows and its top and
        bottom rows hold only gates of 18 sites or less. A wider
        ``-distance`` would break the band-wise 10 um of the tap policy.
-       ``doc/template.md`` should give the rounded pitches.
+       ``doc/template.md`` should give the rounded pitches. The plan then
+       set the distance from the widest row cell instead. At
+       ``-distance 23`` the first and last rows leave 44 free sites between
+       taps and 43 after the endcap, so the cell fits as drawn, and every
+       row end is tied (row 22).
      - ``tapcell`` and ``detailed_placement`` on four rows 96 um long, with
        skb_biastap and skb_endcap.
    * - L2

@@ -9,10 +9,10 @@ Each cell is built from two sources in `cells/NAME/`: an Hdl21 schematic (`schem
 | skb_inv_1 | Y = !A |
 | skb_nand2_1 | Y = !(A & B) |
 | skb_biastap | ties the p-well band to VPW and the NWell to VNW |
-| skb_endcap | NWell wall that closes the isolated p-well band at a row end |
+| skb_endcap | NWell wall that closes the isolated p-well band at a row end, with ties to VPW and VNW |
 | skb_fill_1 | rails, bias lines, wells and nBuLay only |
 
-`skbias/array.py` lays the cells out in four rows as a block would place them (first row flipped, endcaps at both ends, every pair of row cells side by side in both orientations), and the sign-off run judges that array as a block of its own.
+`skbias/array.py` lays the cells out in four rows as a block would place them (first row flipped, endcaps at both ends, every pair of row cells side by side in both orientations, a bias tap at most the template's tap distance of 23 um from the last tie), and the sign-off run judges that array as a block of its own. `python -m skbias.ties` reports how far any Activ of the array lies from a tie of its own well.
 
 Three KLayout decks in `decks/` guard the isolated p-well: tie (every p-well and NWell over nBuLay reaches its bias net through a tap), ring (NWell and nBuLay close every p-well) and leak (no bias net touches a rail or the substrate). They run on the abutment array, which must be clean, and on the kit's sg13g2_stdcell:
 
@@ -20,7 +20,7 @@ Three KLayout decks in `decks/` guard the isolated p-well: tie (every p-well and
 
 The command exits 0 when clean, 1 on findings and 2 when a rule could not run. `doc/decks.md` explains the rules and `doc/decks_kit.md` reports the run on the kit's library.
 
-skb_decpff_1, the dual-edge conditional pre-charge flip-flop, is drawn and passes the sign-off DRC, LVS, extraction, LEF and abutment checks. At 42 sites it is still too wide to sit between the taps of a block, and its figures after extraction are in `doc/decpff.md`. `benches/flop.py` measures its path balance, capture margin, race margin, function, conditional pre-charge and t_D, and the sign-off run judges the specification rows on the extracted netlist. The benches run ngspice through `skbias/ngspice.py`, which holds every run of the checkout to one ngspice process a core. `doc/decpff.md` describes the circuit, how it was reconstructed from the paper, its layout, and its timing beside the kit's sg13g2_dfrbpq_1.
+skb_decpff_1, the dual-edge conditional pre-charge flip-flop, is drawn and passes the sign-off DRC, LVS, extraction, LEF and abutment checks. At 42 sites it fits between the taps of a block at the tap distance of 23 um, and its figures after extraction are in `doc/decpff.md`. `benches/flop.py` measures its path balance, capture margin, race margin, function, conditional pre-charge and t_D, and the sign-off run judges the specification rows on the extracted netlist. The benches run ngspice through `skbias/ngspice.py`, which holds every run of the checkout to one ngspice process a core. `doc/decpff.md` describes the circuit, how it was reconstructed from the paper, its layout, and its timing beside the kit's sg13g2_dfrbpq_1.
 
 The rest of the plan (the other flip-flops, Liberty, the access and lefpin decks, the bias study and the routed block) is not built yet. Every item of it is listed in `signoff/pending`.
 

@@ -186,9 +186,9 @@ The VNW well label is put on NWell.drawing rather than on NWell.text, because Ma
 
 ## Taps and walls
 
-`tap VPW` and `tap VNW` draw an Activ bar across the cell, from `edge.activ_side` on each side, centred on the bias line and 0.30 µm tall (a contact with Cnt.c above and below). Its contacts are spread along it and connect straight to the bias line above. A VPW tap gets its own pSD across the whole cell width, so that taps side by side merge it, enclosing the Activ by pSD.c1 or more above and below, grown until its area meets pSD.k and its height pSD.a. A VNW tap lies inside NWell and gets no pSD of its own. A cell too narrow for the tap's Activ area (Act.d) is an error, and so is a VPW tap whose pSD does not fit between `edge.psd` and `wells.nwell_y`. A tap in a cell with transistor rows is an error. The biastap cell holds one of each in 2 sites.
+`tap VPW` and `tap VNW` draw an Activ bar across the cell, from `edge.activ_side` on each side, centred on the bias line and 0.30 µm tall (a contact with Cnt.c above and below). Its contacts are spread along it and connect straight to the bias line above. A VPW tap gets its own pSD across the whole cell width, so that taps side by side merge it, enclosing the Activ by pSD.c1 or more above and below, grown until its area meets pSD.k and its height pSD.a. A VNW tap lies inside NWell and gets no pSD of its own. A cell too narrow for the tap's Activ area (Act.d) is an error, and so is a VPW tap whose pSD does not fit between `edge.psd` and `wells.nwell_y`. A tap in a cell with transistor rows is an error. The biastap cell holds one of each in 2 sites, and a wall changes the VPW tap as described below.
 
-`wall` draws NWell from the bottom edge up to `wells.nwell_y`, where it meets the cell's NWell. It is inset from both sides by the larger of NW.b/2 and nmosi.c − `edge.activ_side`, so a neighbour's NMOS Activ stays nmosi.c away and two walls side by side stay NW.b apart. A cell narrower than NW.a after the insets is an error. The endcap cell uses it to close the isolated p-well band at a row end.
+`wall` draws NWell from the bottom edge up to `wells.nwell_y`, where it meets the cell's NWell, and from `wells.nwell_side` past the left side. On its own it ends short of the right side by the larger of NW.b/2 and nmosi.c − `edge.activ_side`, so a neighbour's NMOS Activ stays nmosi.c away and two walls side by side stay NW.b apart, and the cell's nBuLay starts at its left side. A cell whose wall would be narrower than NW.a inside it is an error. With a `tap VPW` beside it the tap becomes a P+ tie of the least Activ area (Act.d) at the right side, the wall ends nmosi.c short of the tie, and the nBuLay starts nmosi.b before the tie. That start must still lie under the wall's NWell, and the NWell over nBuLay must be nmosi.d wide, or the cell is too narrow. A `tap VNW` in the same cell is the usual bar across the cell. The endcap uses a tied wall to close the isolated p-well band at a row end and to tie both wells there.
 
 ## Running the compiler
 

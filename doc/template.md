@@ -112,10 +112,42 @@ Every signal pin runs along a signal track from its net's metal to the nearest M
 
 | Number | Value | Rule | Reason |
 |---|---|---|---|
-| `taps.distance` | 10 | LU.b (20) | Passed to `tapcell -distance`. |
+| `taps.distance` | 23 | LU.a, LU.b (20) | Passed to `tapcell -distance`. The smallest distance at which the widest row cell, skb_decpff_1 at 42 sites, fits between two taps of a first or last row. |
 
-With `-distance 10`, OpenROAD's tapcell puts a tap every 10 in the top and bottom rows but only every 20 in the inner rows, staggered by 10 from one row to the next. It rounds the distance down to whole sites, so the taps come every 9.6 um in the top and bottom rows and every 19.2 um in the inner rows. With the 0.96 um tap that leaves at most 18 sites between taps in a top or bottom row and 38 in an inner row, which bounds the width of any cell a block is to place (review of the flip-flop layout, row L1). Each p-well band is a well of its own, and only its own taps count. The two rows of a band together still hold a tap every 10 along the band, and every point of the band has one of its own taps within 10, well inside the 20 of LU.b.
+OpenROAD's tapcell puts a tap every D in the first and last rows, and in the inner rows one every 2D, offset by D from one row to the next. The two rows of a p-well band, and the two rows that share an NWell across a VDD rail, therefore hold a tap every D between them. Distances are rounded down to whole sites. With `-distance 10` the first and last rows left 18 free sites between taps, so the flip-flop could not be placed (review of the flip-flop layout, row L1), and 23 is the smallest distance that leaves room for its 42 sites. `doc/tap_positions.tcl` places endcaps and taps in eight rows of 240 sites, and gives for `-distance 23`:
+
+| Rows | First tap from the row start | Tap pitch | Free sites between taps |
+|---|---|---|---|
+| first and last | 22.08 | 22.08 (46 sites) | 43 after the endcap, then 44 |
+| inner, every other one | 22.56 | 45.12 (94 sites) | 44 after the endcap, then 92 |
+| inner, the others | 45.12 | 45.12 | 91 after the endcap, then 92 |
+
+A tap of a band thus stands every 22.1 to 22.6 along the band, and the middle of a gap lies about 11.3 along the row from the nearest one, inside the 20 of LU.a and LU.b. The template check refuses a distance whose half passes either rule.
+
+The first tap stands a whole distance from the row start, so a cell against the endcap would be 21 or more from its nearest tap. A row of endcap, skb_decpff_1 and a tap 22.08 in gave LU.a on the flip-flop's P+ Activ, and an inverter against the endcap gave LU.a and LU.b (design review row 22). Every row end is therefore tied, and the endcap carries the ties itself. A bias tap beside every endcap would also work, but it takes 4 sites at each row end against the tied endcap's 3, and tapcell would not place it, since it puts its first tap a distance in. The tied endcap is placed by tapcell at both ends of every row, as before.
 
 The bias tap `skb_biastap` is 2 sites wide. It holds a P+ tap under the VPW line and an N+ tap under the VNW line, each an Activ bar of 0.60 by 0.30 with one contact straight up to its line. The P+ tap's pSD spans the whole cell width, so that two taps side by side merge it (pSD.b), and a neighbour's N+ Activ stays `edge.activ_side` (0.18) away from it, which is pSD.d. Above and below the Activ it is grown from pSD.c1 until it meets pSD.a (0.31) and pSD.k (0.25 µm²), which already holds at pSD.c1 (0.03).
 
-The endcap `skb_endcap` is 2 sites wide and one-sided. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y`, from 0.70 past its outer (left) side to 0.31 short of its inner side (half of NW.b, 0.62). A neighbour's NMOS Activ, 0.18 inside its own edge, stays 0.49 from the wall, against 0.39 for nmosi.c. The wall is 0.65 wide inside the cell, and the compiler refuses one narrower than NW.a (0.62). The endcap's own nBuLay stops at its outer side, under the wall, and the neighbour's nBuLay reaches 0.10 past that side, still under the wall. NWell over nBuLay is therefore 0.75 wide beside the band, and no p region over nBuLay is left outside the ring. OpenROAD's tapcell mirrors the endcap at the right end of a row, which puts the wall on the outer side there too. Rows that share a rail must end at the same x, or the walls of the two rows miss each other at the rail.
+The endcap `skb_endcap` is 3 sites wide and one-sided. It puts an NWell wall across the p-well band, from the bottom edge up to `wells.nwell_y` and from 0.70 past its outer (left) side inwards. Beside the wall, at the inner side, it holds a P+ tie under the VPW line, and across its NWell an N+ tie under the VNW line like the bias tap's. The P+ tie sits in the isolated p-well, so three rules of isolated NMOS apply to it and set the cell's width:
+
+| Shape | x | Rule |
+|---|---|---|
+| P+ tie | 0.85 to 1.26 | `edge.activ_side` from the inner side, 0.41 wide for Act.d (0.122 µm²) at 0.30 tall |
+| NWell wall | −0.70 to 0.46 | nmosi.c (0.39) from the tie |
+| nBuLay | from −0.39 | nmosi.b (1.24) past the tie, and still under the wall's NWell |
+| NWell over nBuLay beside the band | −0.39 to 0.46 | 0.85 wide, against 0.62 for nmosi.d |
+
+In 2 sites the nBuLay would have to start 0.87 past the outer side, outside the wall's 0.70, and the stick compiler refuses it. The tie's pSD starts pSD.c1 before the tie and reaches the inner side, like the bias tap's. A neighbour's NMOS Activ stays 1.16 from the wall. The neighbour's nBuLay, which reaches 1.06 past its own side, ends inside the endcap. OpenROAD's tapcell mirrors the endcap at the right end of a row, which puts the wall on the outer side there too. Rows that share a rail must end at the same x, or the walls of the two rows miss each other at the rail.
+
+### Ties in the abutment array
+
+The abutment array (`python -m skbias.array`) follows the same policy. Each row fills the gap after a tie, the endcap or a bias tap, with cells up to the distance, takes it out to the distance with fill and places a bias tap. The bottom row starts with skb_decpff_1 against its endcap and the next row with skb_inv_1, both with their first tap 22.56 away, and the rows are made equally long with fill and taps under the same rule. The kit's DRC in the sign-off run finds nothing on the array, LU.a and LU.b included (drc check of `signoff run signoff/skbias.toml` at commit 29814f8).
+
+`python -m skbias.ties` reports how far each Activ lies from a tie of its own well, measured along paths inside the well as the kit's LU.a grows its ties inside NWell. It only reports. On the abutment array, from `make decks-array` at commit 29814f8:
+
+| Well | Farthest Activ from a tie of its well |
+|---|---|
+| p-well bands, N+ Activ to a P+ tie | 11.53 |
+| NWell, P+ Activ to an N+ tie | 11.58 |
+
+The farthest points lie in the middle of a gap between taps. The figure is at most 0.5 % long, from the polygon that stands in for a circle.
