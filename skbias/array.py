@@ -123,9 +123,9 @@ def build(kit, template, gds_dir, spice_dir, row_cells, tap, endcap, fill, rows=
     for row in range(rows):
         shift = (row * 3) % (len(walk) - 1)
         if row < len(firsts):
-            shift = next(index for index in range(len(walk) - 1)
-                         if walk[(shift + index) % (len(walk) - 1)] == (firsts[row], False))
-            shift = (row * 3 + shift) % (len(walk) - 1)
+            offset = next(index for index in range(len(walk) - 1)
+                          if walk[(shift + index) % (len(walk) - 1)] == (firsts[row], False))
+            shift = (shift + offset) % (len(walk) - 1)
         sequence = walk[shift:-1] + walk[:shift] + [walk[shift]]
         placed = []
         since_tap = 0

@@ -25,8 +25,8 @@ class Rules:
     def __post_init__(self):
         rule, tpl = self.kit.rule, self.template
         names = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.d",
-                 "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.b", "nmosi.c", "nmosi.d", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.k",
-                 "V1.a", "V1.c", "V1.c1", "Mn.a", "Mn.b"]
+                 "M1.b", "M1.c1", "NW.a", "NW.b", "NW.c", "nmosi.b", "nmosi.c", "nmosi.d", "pSD.a", "pSD.c",
+                 "pSD.c1", "pSD.d1", "pSD.k", "V1.a", "V1.c", "V1.c1", "Mn.a", "Mn.b"]
         self.values = {name: nm(rule(name)) for name in names}
         self.grid = nm(self.kit.grid)
         self.site = nm(tpl["site.width"])
