@@ -13,6 +13,8 @@ CI must finish within 60 minutes on a machine of 8 cores today and possibly 2 la
 
 The 8-core run used 14.4 min of CPU time (user and system) and the 2-core run 11.7 min, against about 134 min for commit e0c569f (section below). On 2 cores the sign-off run is held by its spec check: the benches start first and keep both cores busy, and DRC (49 s), LVS (61 s) and the abutment check (58 s) run beside them. The plan gives characterisation, the bias study, the routed block and its shift bench 27 min of the 2-core column, which with the 7 min 34 s measured here comes to about 35 min.
 
+The tied endcap and the tap distance of 23 um (commit 17fccca) added one step, the tie distances of the abutment array (`python -m skbias.ties` in `make decks-array`), which takes about 14 s on one core. A 2-core run of `.ci/run` on a clean clone of that commit with an empty HOME took 7 min 33 s and 11.6 min of CPU time: venvs 27 s, build 8 s, tests, decks and sign-off 419 s, of which pytest took 116 s (327 passed, 1 xfailed) and the spec check 234 s.
+
 | Bench | Corners | Transients per corner | Transients |
 | --- | --- | --- | --- |
 | decpff_paths | tt, ss | 147 at tt, 141 at ss: a 25 ps set-up grid of 21 points and the early point for each edge and data value, then four halving steps | 288 |
