@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kits
+from .check import CheckError, read_gds
 
 LAYERS = ("Activ.drawing", "pSD.drawing", "NWell.drawing", "nBuLay.drawing", "Cont.drawing")
 
@@ -41,10 +42,10 @@ def grown(reached, radius, well):
 def farthest(devices, ties, well, dbu):
     """The farthest any point of devices lies from ties along paths inside well (um), and a box around
     where that is."""
-    if ties.is_empty():
-        raise TieError("no tie")
     step = round(STEP / dbu)
-    limit = math.ceil(math.hypot(well.bbox().width(), well.bbox().height()) / step) + 1
+    # no path inside the well is longer than its boundary and the way to it
+    box = well.bbox()
+    limit = math.ceil((well.perimeter() + math.hypot(box.width(), box.height())) / step) + 1
     reached, distance = (ties & well).merged(), 0
     for _ in range(limit):
         if (devices - reached).is_empty():
@@ -71,14 +72,10 @@ def farthest(devices, ties, well, dbu):
 
 def measure(path, kit, top=None):
     """One row per well holding Activ: (kind, index, box of the well, Activ count, tie count, distance, where)."""
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"{path} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} cannot be read: {str(error).splitlines()[0]}") from None
+        layout = read_gds(path, top)
+    except CheckError as error:
+        raise TieError(str(error).splitlines()[0]) from None
     if top is None:
         tops = layout.top_cells()
         if len(tops) != 1:
@@ -86,8 +83,6 @@ def measure(path, kit, top=None):
         cell = tops[0]
     else:
         cell = layout.cell(top)
-        if cell is None:
-            raise TieError(f"{path} holds no cell {top}")
     flat = {}
     for name in LAYERS:
         index = layout.find_layer(*kit.layer(name))
@@ -113,11 +108,13 @@ def measure(path, kit, top=None):
             if devices.is_empty():
                 continue
             box = polygon.bbox().to_dtype(layout.dbu)
+            if ties.is_empty():
+                raise TieError(f"{kind} {number} at {box} holds {devices.count()} Activ and no contacted "
+                               f"{'N+' if kind == 'nwell' else 'P+'} tie")
             try:
                 distance, where = farthest(devices, ties, well, layout.dbu)
-            except TieError:
-                raise TieError(f"{kind} {number} at {box} holds {devices.count()} Activ and no contacted "
-                               f"{'N+' if kind == 'nwell' else 'P+'} tie") from None
+            except TieError as error:
+                raise TieError(f"{kind} {number} at {box}: {error}") from None
             rows.append((kind, number, box, devices.count(), ties.count(), distance, where))
     if not rows:
         raise TieError(f"{path} has no N+ Activ in a p-well and no P+ Activ in an NWell")

@@ -88,6 +88,19 @@ def test_path_stays_inside_the_well(kit, tmp_path):
     assert way - 0.41 * 2 * ties.STEP <= found <= way * LONG + 0.002
 
 
+def test_way_round_longer_than_the_well_box(kit, tmp_path):
+    """A U-shaped p-well: from the tie at the end of one arm to the Activ at the end of the other is 77.55 um,
+    nearly twice the diagonal of the well's box."""
+    drawing = Drawing(kit)
+    drawing.box("nBuLay.drawing", -1, -1, 40, 7)
+    drawing.box("NWell.drawing", -2, 2, 38, 4)
+    drawing.ptie(0, 0)
+    drawing.nmos(0, 4.5, 0.5, 4.8)
+    way = math.hypot(37.5, 1.7) + 2 + math.hypot(38, 0.8)
+    found = distances(kit, drawing, tmp_path)[("pwell", 1)]
+    assert way - 0.41 * 2 * ties.STEP <= found <= way * LONG + 0.002
+
+
 @pytest.mark.parametrize("mirror", [False, True])
 def test_larger_row_end_wins_in_both_orders(kit, tmp_path, mirror):
     """Ties at both ends of a row, an Activ 3.0 um from the left tie and one 6.5 um from the right."""
@@ -157,7 +170,7 @@ def test_missing_gds(kit, tmp_path):
 def test_garbled_gds(kit, tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
-    with pytest.raises(TieError, match="cannot be read"):
+    with pytest.raises(TieError, match="cannot read"):
         measure(path, kit)
     assert ties.main([str(path)]) == 2
 
