@@ -17,7 +17,7 @@ SKBIAS := skbias/kit.py skbias/template.py $(wildcard skbias/stick/*.py) templat
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
 
-.PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-kit tap-positions
+.PHONY: all views venv test pytest signoff commit-views clean decks decks-array decks-block decks-kit tap-positions block
 
 DECK_PICTURES := $(BUILD)/doc/decks_tie.png $(BUILD)/doc/decks_ring.png $(BUILD)/doc/decks_leak.png
 
@@ -62,14 +62,31 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice skbias/lef.py
 $(BUILD)/verilog/%.v: $(BUILD)/spice/%.spice skbias/verilog.py .venv/.done
 	$(PYTHON) -m skbias.verilog $* --spice $(BUILD)/spice --out $(BUILD)/verilog
 
+# the routed block: OpenROAD places and routes it, and KLayout streams it with the cells' own layouts
+BLOCK := $(BUILD)/block/shiftreg8.gds $(BUILD)/block/shiftreg8.cdl $(BUILD)/block/shiftreg8.odb
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
+block: $(BLOCK)
+
+$(BLOCK) &: block/shiftreg8.v block/flow.tcl block/stream.py $(GDS) $(SPICE) $(LEF) template/skbias.toml
+	mkdir -p $(BUILD)/block
+	openroad -no_init -exit block/flow.tcl > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }
+	$(PYTHON) block/stream.py $(BUILD)/block/shiftreg8.def --lef $(TECH_LEF) $(LEF) --gds $(BUILD)/gds \
+		--out $(BUILD)/block/shiftreg8.gds
+
 # isolation decks: the abutment array must be clean; on the kit's library a finding is allowed, a rule
 # that cannot run is not
-decks: decks-array decks-kit
+decks: decks-array decks-block decks-kit
 
 decks-array: $(ARRAY) $(DECKS) decks/libraries/skbias.toml skbias/ties.py
 	$(PYTHON) -m skbias.check $(BUILD)/array/skb_array.gds --library decks/libraries/skbias.toml \
 		--out $(BUILD)/check/skb_array
 	$(PYTHON) -m skbias.ties $(BUILD)/array/skb_array.gds --out $(BUILD)/array/skb_array.ties.txt
+
+decks-block: $(BLOCK) $(DECKS) decks/libraries/skbias.toml skbias/ties.py
+	$(PYTHON) -m skbias.check $(BUILD)/block/shiftreg8.gds --library decks/libraries/skbias.toml \
+		--out $(BUILD)/check/shiftreg8
+	$(PYTHON) -m skbias.ties $(BUILD)/block/shiftreg8.gds --out $(BUILD)/block/shiftreg8.ties.txt
 
 decks-kit: $(DECKS) decks/libraries/sg13g2_stdcell.toml .venv/.done
 	$(PYTHON) -m skbias.check $(KIT_GDS) --library decks/libraries/sg13g2_stdcell.toml \
@@ -102,7 +119,7 @@ test: pytest decks signoff
 pytest: views
 	$(PYTHON) -m pytest tests -q
 
-signoff: views
+signoff: views $(BLOCK)
 	signoff run signoff/skbias.toml
 
 clean:
