@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Shift bench for the routed shiftreg8 on its RC-extracted netlist: python3 benches/shift.py [--corner C]"""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from skbias import ngspice, rcnet  # noqa: E402
+
+KIT_SPICE = ngspice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NETLIST = ROOT / "build/extracted/shiftreg8.spice"
+BLOCK = "shiftreg8"
+STAGES = 8
+
+# The clock pin is driven by the kit's sg13g2_buf_8 from an ideal ramp, on a supply of its own so that its
+# current is the clock net's charge.
+CLOCK_BUFFER = "sg13g2_buf_8"
+SLEW = 30e-12
+HALF = 1.0e-9
+READ = 0.9              # Q is read this share of a half period after each edge, before the next one arrives
+OUTPUT_LOAD = 2e-15     # on every Q pin
+
+# zero bias and the two ends of the stated range, as (name, VPW, VNW above VDD)
+BIAS = [("zero", 0.0, 0.0), ("reverse", -0.4, 0.4), ("forward", 0.05, -0.05)]
+
+# Gated serial data at each edge, from the first (rising) one: the shortest pattern that gives every stage
+# every old and new Q on both edges. SI stays high at the edge where EN gates a 0 in.
+PATTERN = [0, 0, 0, 1, 1, 0, 1, 1, 0]
+GATED = {5}
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    netlist: Path
+    runner: ngspice.Runner
+
+
+def context(args):
+    signoff = ngspice.signoff_bench()
+    if signoff is not None:
+        corner, netlist, folder = signoff
+    else:
+        corner = ngspice.corner(args.corner)
+        netlist = Path(args.netlist) if args.netlist else NETLIST
+        folder = Path(args.out or ROOT / "build/benches" / f"shift-{corner.name}")
+    if not netlist.exists():
+        raise BenchError(f"netlist {netlist} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = ngspice.Runner(corner, folder, workers=args.jobs, max_step=args.max_step * 1e-12)
+    return Context(corner.name, corner.vdd, netlist, runner)
+
+
+# the block's netlist
+
+def ports(netlist):
+    """The block's ports in the order of its .subckt line, continuation lines included."""
+    lines = netlist.read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] == [".subckt", BLOCK]:
+            names = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                names += more[1:].split()
+            return names
+    raise BenchError(f"{netlist} holds no .subckt {BLOCK}")
+
+
+def clock_inputs(netlist):
+    """Each stage's clock input node: the gate on CLK of the NMOS that drives the stage's ck1."""
+    found = {}
+    device = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b")
+    for line in netlist.read_text().splitlines():
+        match = device.match(line)
+        if not match:
+            continue
+        drain, gate, source = match.groups()
+        if gate != "CLK" and not gate.startswith("CLK__"):
+            continue
+        for node in (drain, source):
+            stage = re.match(r"xstage(\d+)_ck1(__|$)", node)
+            if stage:
+                found.setdefault(int(stage.group(1)), set()).add(gate)
+    missing = [stage for stage in range(STAGES) if stage not in found]
+    if missing:
+        raise BenchError(f"no clock input found for stage {', '.join(map(str, missing))}")
+    several = [stage for stage, gates in found.items() if len(gates) != 1]
+    if several:
+        raise BenchError(f"stage {several[0]} has its clock inverter on {len(found[several[0]])} CLK nodes")
+    return [found[stage].pop() for stage in range(STAGES)]
+
+
+def clock_gate_area(netlist):
+    """W times L in um2 of every gate on the clock net, by node."""
+    area = {}
+    device = re.compile(r"^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_lv_[np]mos\b(.*)$")
+    for line in netlist.read_text().splitlines():
+        match = device.match(line)
+        if not match or not (match.group(1) == "CLK" or match.group(1).startswith("CLK__")):
+            continue
+        values = dict(re.findall(r"\b(w|l|m)=(\S+)", match.group(2)))
+        size = rcnet.number(values["w"]) * rcnet.number(values["l"]) * rcnet.number(values.get("m", "1")) * 1e12
+        area[match.group(1)] = area.get(match.group(1), 0.0) + size
+    return area
+
+
+# stimulus
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def ramps(start, changes, vdd):
+    points = [(0.0, start * vdd)]
+    level = start
+    for time, new in changes:
+        if new == level:
+            continue
+        points += [(time - SLEW / 2, level * vdd), (time + SLEW / 2, new * vdd)]
+        level = new
+    return pwl(points)
+
+
+def sequence():
+    """Gated serial data for every edge: the pattern, then zeros until its last bit reaches the last stage."""
+    return PATTERN + [0] * (STAGES - 1)
+
+
+def expected(data, stage, edge):
+    """Q of a stage after edge 1, 2, ...; None before the data has reached it."""
+    index = edge - 1 - stage
+    return data[index] if index >= 0 else None
+
+
+def coverage(data):
+    """Per stage, the (edge, old Q, new Q) cases its checked edges hold, with edge 0 rising and 1 falling."""
+    cases = []
+    for stage in range(STAGES):
+        seen = set()
+        for edge in range(2, len(data) + 1):
+            old, new = expected(data, stage, edge - 1), expected(data, stage, edge)
+            if old is not None and new is not None:
+                seen.add(((edge - 1) % 2, old, new))
+        cases.append(seen)
+    return cases
+
+
+def deck(ctx, block_ports, probes, bias):
+    _, vpw, vnw = bias
+    vdd = ctx.vdd
+    data = sequence()
+    edges = len(data)
+    clock = ramps(0, [((index + 1) * HALF, (index + 1) % 2) for index in range(edges)], vdd)
+    serial = [1 if index in GATED else value for index, value in enumerate(data)]
+    enable = [0 if index in GATED else 1 for index in range(edges)]
+    # inputs change half-way between edges
+    si = ramps(0, [((index + 0.5) * HALF, value) for index, value in enumerate(serial)], vdd)
+    en = ramps(1, [((index + 0.5) * HALF, value) for index, value in enumerate(enable)], vdd)
+
+    nodes = {"CLK": "CLK", "SI": "SI", "EN": "EN", "VDD": "VDD", "VSS": "VSS", "VNW": "VNW", "VPW": "VPW"}
+    nodes.update({f"Q[{stage}]": f"Q{stage}" for stage in range(STAGES)})
+    unknown = [port for port in block_ports if port not in nodes]
+    if unknown or len(block_ports) != len(nodes):
+        raise BenchError(f"unexpected ports of {BLOCK}: {' '.join(block_ports)}")
+    # KLU solves this netlist four times faster than the default sparse solver, with the same waves
+    lines = [".options klu", f"vdd VDD 0 {vdd}", "vss VSS 0 0", f"vddclk VDDCLK 0 {vdd}",
+             f"xdriver CLKOUT CLKIN VDDCLK VSS {CLOCK_BUFFER}", "vpin CLKOUT CLK 0",
+             f"xblock {' '.join(nodes[port] for port in block_ports)} {BLOCK}"]
+    lines += [f"cq{stage} Q{stage} 0 {OUTPUT_LOAD:g}" for stage in range(STAGES)]
+    sources = [("vnw", "VNW", f"{vdd + vnw:.4f}"), ("vpw", "VPW", f"{vpw:.4f}"), ("vclk", "CLKIN", clock),
+               ("vsi", "SI", si), ("ven", "EN", en)]
+    vectors = ["v(CLK)"] + [f"v(Q{stage})" for stage in range(STAGES)]
+    vectors += [f"v(xblock.{node})" for node in probes] + ["i(vpin)"]
+    stop = (edges + READ) * HALF + 10e-12
+    return ngspice.Job(f"{BLOCK} shift bench", "\n".join(lines), tuple(vectors), stop, (ctx.netlist, KIT_SPICE),
+                       (), tuple(sources))
+
+
+# waveforms
+
+def crossing(wave, vector, level, start, stop):
+    """Time of the first crossing of level in [start, stop], or None."""
+    times, values = wave["time"], wave[vector]
+    for index in range(1, len(times)):
+        if times[index] < start or times[index - 1] > stop:
+            continue
+        low, high = values[index - 1], values[index]
+        if (low - level) * (high - level) <= 0 and low != high:
+            return times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
+    return None
+
+
+def value_at(wave, vector, time):
+    times, values = wave["time"], wave[vector]
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BenchError(f"the wave ends at {times[-1]:.4g} s, before {time:.4g} s")
+
+
+def errors(wave, data, vdd, name):
+    count = 0
+    for edge in range(1, len(data) + 1):
+        for stage in range(STAGES):
+            want = expected(data, stage, edge)
+            if want is None:
+                continue
+            q = value_at(wave, f"v(Q{stage})", (edge + READ) * HALF)
+            if abs(q - want * vdd) > 0.1 * vdd:
+                count += 1
+                print(f"* bias {name}: Q[{stage}] = {q:.3f} V after edge {edge}, expected {want}")
+    return count
+
+
+def arrivals(wave, probes, vdd, edge):
+    """Clock arrival at every stage's clock input for one edge, in seconds."""
+    times = []
+    for node in probes:
+        time = crossing(wave, f"v(xblock.{node})", vdd / 2, (edge - 0.3) * HALF, (edge + 0.5) * HALF)
+        if time is None:
+            raise BenchError(f"the clock at {node} does not cross half supply near edge {edge}")
+        times.append(time)
+    return times
+
+
+def charge(wave, start, stop):
+    """Charge in coulombs that leaves the clock driver into the block's pin between two times."""
+    times, currents = wave["time"], wave["i(vpin)"]
+    total = 0.0
+    for index in range(1, len(times)):
+        if times[index] <= start or times[index - 1] >= stop:
+            continue
+        total += 0.5 * (currents[index] + currents[index - 1]) * (times[index] - times[index - 1])
+    return total
+
+
+def elmore(netlist, probes, clock_farads):
+    """First moments of the extracted clock net, with the gate capacitance spread over the gates by area."""
+    network = rcnet.read_net(netlist, "CLK")
+    wiring = sum(network.caps.values())
+    gates = clock_farads - wiring
+    if gates <= 0:
+        raise BenchError(f"the clock net takes {clock_farads * 1e15:.1f} fF, no more than its wiring "
+                         f"({wiring * 1e15:.1f} fF)")
+    area = clock_gate_area(netlist)
+    total = sum(area.values())
+    extra = {node: gates * size / total for node, size in area.items()}
+    return rcnet.first_moments(network, "CLK", probes, extra), wiring, gates
+
+
+def ps(seconds):
+    return seconds * 1e12
+
+
+def emit(name, value, digits=1):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def bench(ctx):
+    block_ports = ports(ctx.netlist)
+    # C-only extraction puts every clock gate on one node, and the skew would be zero by construction
+    try:
+        rcnet.read_net(ctx.netlist, "CLK")
+    except rcnet.NetError as error:
+        raise BenchError(f"refused: {error}") from None
+    probes = clock_inputs(ctx.netlist)
+
+    data = sequence()
+    for stage, cases in enumerate(coverage(data)):
+        if len(cases) != 8:
+            raise BenchError(f"the pattern gives stage {stage} only {len(cases)} of 8 edge and data cases")
+
+    waves = ctx.runner.run([deck(ctx, block_ports, probes, bias) for bias in BIAS])
+    counts = {}
+    skew = 0.0
+    for bias, wave in zip(BIAS, waves):
+        counts[bias[0]] = errors(wave, data, ctx.vdd, bias[0])
+        for edge in range(1, len(data) + 1):
+            times = arrivals(wave, probes, ctx.vdd, edge)
+            skew = max(skew, max(times) - min(times))
+
+    # the zero-bias run at a late rising edge: arrivals and the clock net's charge
+    zero = waves[0]
+    edge = len(data) - 1 if (len(data) - 1) % 2 else len(data) - 2
+    times = arrivals(zero, probes, ctx.vdd, edge)
+    pin = crossing(zero, "v(CLK)", ctx.vdd / 2, (edge - 0.3) * HALF, (edge + 0.5) * HALF)
+    clock_farads = charge(zero, (edge - 0.3) * HALF, (edge + 0.7) * HALF) / ctx.vdd
+    moments, wiring, gates = elmore(ctx.netlist, probes, clock_farads)
+    print(f"* {len(data)} edges, {len(BIAS)} bias points; pattern cases 8 of 8 at every stage")
+    for stage, (node, time) in enumerate(zip(probes, times)):
+        print(f"* stage {stage}: clock input {node}, {ps(time - pin):.1f} ps after the pin at edge {edge}, "
+              f"Elmore {ps(moments[node]):.2f} ps")
+    print(f"* clock net: {clock_farads * 1e15:.1f} fF from the driver's charge, {wiring * 1e15:.1f} fF of it wiring")
+    emit("errors", counts["zero"], 0)
+    emit("bias_errors", counts["reverse"] + counts["forward"], 0)
+    for name, count in counts.items():
+        print(f"* errors at bias {name}: {count}")
+    emit("skew_ps", ps(skew), 2)
+    emit("elmore_skew_ps", ps(rcnet.skew(moments)), 2)
+    emit("clock_ff", clock_farads * 1e15, 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="outside signoff only")
+    parser.add_argument("--netlist", help="outside signoff only")
+    parser.add_argument("--out", help="outside signoff only")
+    parser.add_argument("--jobs", type=int, default=ngspice.cores(), help="workers; ngspice runs share the cores")
+    parser.add_argument("--max-step", type=float, default=ngspice.MAX_STEP * 1e12, help="transient step limit in ps")
+    args = parser.parse_args(argv)
+    try:
+        ctx = context(args)
+        print(f"* shift bench on {BLOCK} at {ctx.corner}, {ctx.vdd} V, netlist {ctx.netlist}")
+        bench(ctx)
+        print(f"* {ctx.runner.count} transients in {ctx.runner.processes} ngspice runs, at a {args.max_step:g} ps "
+              "step limit")
+    except (BenchError, ngspice.SimulationError, rcnet.NetError) as error:
+        print(f"shift.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
