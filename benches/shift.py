@@ -10,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flop  # noqa: E402
 from skbias import ngspice, rcnet  # noqa: E402
 
 KIT_SPICE = ngspice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -20,13 +23,16 @@ STAGES = 8
 # The clock pin is driven by the kit's sg13g2_buf_8 from an ideal ramp, on a supply of its own so that its
 # current is the clock net's charge.
 CLOCK_BUFFER = "sg13g2_buf_8"
-SLEW = 30e-12
 HALF = 1.0e-9
 READ = 0.9              # Q is read this share of a half period after each edge, before the next one arrives
 OUTPUT_LOAD = 2e-15     # on every Q pin
 
 # zero bias and the two ends of the stated range, as (name, VPW, VNW above VDD)
 BIAS = [("zero", 0.0, 0.0), ("reverse", -0.4, 0.4), ("forward", 0.05, -0.05)]
+
+# Each corner runs zero bias and the end of the range that pushes it further: reverse bias at ss, where the
+# flip-flop is slowest, and forward bias at ff, where the race is tightest. --all-bias runs all three.
+CORNER_BIAS = {"tt": ("zero",), "ss": ("zero", "reverse"), "ff": ("zero", "forward")}
 
 # Gated serial data at each edge, from the first (rising) one: the shortest pattern that gives every stage
 # every old and new Q on both edges. SI stays high at the edge where EN gates a 0 in.
@@ -44,6 +50,7 @@ class Context:
     vdd: float
     netlist: Path
     runner: ngspice.Runner
+    bias: tuple = (BIAS[0],)
 
 
 def context(args):
@@ -58,7 +65,13 @@ def context(args):
         raise BenchError(f"netlist {netlist} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
     runner = ngspice.Runner(corner, folder, workers=args.jobs, max_step=args.max_step * 1e-12)
-    return Context(corner.name, corner.vdd, netlist, runner)
+    if args.all_bias:
+        names = tuple(name for name, _, _ in BIAS)
+    elif corner.name in CORNER_BIAS:
+        names = CORNER_BIAS[corner.name]
+    else:
+        raise BenchError(f"no bias points for corner {corner.name}; known: {' '.join(CORNER_BIAS)}")
+    return Context(corner.name, corner.vdd, netlist, runner, tuple(bias for bias in BIAS if bias[0] in names))
 
 
 # the block's netlist
@@ -118,21 +131,6 @@ def clock_gate_area(netlist):
 
 # stimulus
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def ramps(start, changes, vdd):
-    points = [(0.0, start * vdd)]
-    level = start
-    for time, new in changes:
-        if new == level:
-            continue
-        points += [(time - SLEW / 2, level * vdd), (time + SLEW / 2, new * vdd)]
-        level = new
-    return pwl(points)
-
-
 def sequence():
     """Gated serial data for every edge: the pattern, then zeros until its last bit reaches the last stage."""
     return PATTERN + [0] * (STAGES - 1)
@@ -162,12 +160,12 @@ def deck(ctx, block_ports, probes, bias):
     vdd = ctx.vdd
     data = sequence()
     edges = len(data)
-    clock = ramps(0, [((index + 1) * HALF, (index + 1) % 2) for index in range(edges)], vdd)
+    clock = flop.ramps(0, [((index + 1) * HALF, (index + 1) % 2) for index in range(edges)], vdd)
     serial = [1 if index in GATED else value for index, value in enumerate(data)]
     enable = [0 if index in GATED else 1 for index in range(edges)]
     # inputs change half-way between edges
-    si = ramps(0, [((index + 0.5) * HALF, value) for index, value in enumerate(serial)], vdd)
-    en = ramps(1, [((index + 0.5) * HALF, value) for index, value in enumerate(enable)], vdd)
+    si = flop.ramps(0, [((index + 0.5) * HALF, value) for index, value in enumerate(serial)], vdd)
+    en = flop.ramps(1, [((index + 0.5) * HALF, value) for index, value in enumerate(enable)], vdd)
 
     nodes = {"CLK": "CLK", "SI": "SI", "EN": "EN", "VDD": "VDD", "VSS": "VSS", "VNW": "VNW", "VPW": "VPW"}
     nodes.update({f"Q[{stage}]": f"Q{stage}" for stage in range(STAGES)})
@@ -192,23 +190,14 @@ def deck(ctx, block_ports, probes, bias):
 
 def crossing(wave, vector, level, start, stop):
     """Time of the first crossing of level in [start, stop], or None."""
-    times, values = wave["time"], wave[vector]
-    for index in range(1, len(times)):
-        if times[index] < start or times[index - 1] > stop:
-            continue
-        low, high = values[index - 1], values[index]
-        if (low - level) * (high - level) <= 0 and low != high:
-            return times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
-    return None
+    found = flop.crossings(wave, vector, level, start, stop)
+    return found[0][0] if found else None
 
 
 def value_at(wave, vector, time):
-    times, values = wave["time"], wave[vector]
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            share = (time - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise BenchError(f"the wave ends at {times[-1]:.4g} s, before {time:.4g} s")
+    if time > wave["time"][-1]:
+        raise BenchError(f"the wave ends at {wave['time'][-1]:.4g} s, before {time:.4g} s")
+    return flop.value_at(wave, vector, time)
 
 
 def errors(wave, data, vdd, name):
@@ -270,6 +259,8 @@ def emit(name, value, digits=1):
 
 
 def bench(ctx):
+    if not ctx.bias or ctx.bias[0][0] != "zero":
+        raise BenchError("the bias points must start with zero bias")
     block_ports = ports(ctx.netlist)
     # C-only extraction puts every clock gate on one node, and the skew would be zero by construction
     try:
@@ -283,10 +274,10 @@ def bench(ctx):
         if len(cases) != 8:
             raise BenchError(f"the pattern gives stage {stage} only {len(cases)} of 8 edge and data cases")
 
-    waves = ctx.runner.run([deck(ctx, block_ports, probes, bias) for bias in BIAS])
+    waves = ctx.runner.run([deck(ctx, block_ports, probes, bias) for bias in ctx.bias])
     counts = {}
     skew = 0.0
-    for bias, wave in zip(BIAS, waves):
+    for bias, wave in zip(ctx.bias, waves):
         counts[bias[0]] = errors(wave, data, ctx.vdd, bias[0])
         for edge in range(1, len(data) + 1):
             times = arrivals(wave, probes, ctx.vdd, edge)
@@ -299,13 +290,17 @@ def bench(ctx):
     pin = crossing(zero, "v(CLK)", ctx.vdd / 2, (edge - 0.3) * HALF, (edge + 0.5) * HALF)
     clock_farads = charge(zero, (edge - 0.3) * HALF, (edge + 0.7) * HALF) / ctx.vdd
     moments, wiring, gates = elmore(ctx.netlist, probes, clock_farads)
-    print(f"* {len(data)} edges, {len(BIAS)} bias points; pattern cases 8 of 8 at every stage")
+    print(f"* {len(data)} edges at bias {', '.join(name for name, _, _ in ctx.bias)}; pattern cases 8 of 8 "
+          "at every stage")
     for stage, (node, time) in enumerate(zip(probes, times)):
         print(f"* stage {stage}: clock input {node}, {ps(time - pin):.1f} ps after the pin at edge {edge}, "
               f"Elmore {ps(moments[node]):.2f} ps")
     print(f"* clock net: {clock_farads * 1e15:.1f} fF from the driver's charge, {wiring * 1e15:.1f} fF of it wiring")
     emit("errors", counts["zero"], 0)
-    emit("bias_errors", counts["reverse"] + counts["forward"], 0)
+    # at a corner with no end of the range, nothing is printed rather than a count of 0
+    ends = [count for name, count in counts.items() if name != "zero"]
+    if ends:
+        emit("bias_errors", sum(ends), 0)
     for name, count in counts.items():
         print(f"* errors at bias {name}: {count}")
     emit("skew_ps", ps(skew), 2)
@@ -319,6 +314,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="outside signoff only")
     parser.add_argument("--out", help="outside signoff only")
     parser.add_argument("--jobs", type=int, default=ngspice.cores(), help="workers; ngspice runs share the cores")
+    parser.add_argument("--all-bias", action="store_true", help="both ends of the bias range at every corner")
     parser.add_argument("--max-step", type=float, default=ngspice.MAX_STEP * 1e12, help="transient step limit in ps")
     args = parser.parse_args(argv)
     try:

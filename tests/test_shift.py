@@ -99,6 +99,35 @@ def test_capacitance_only_netlist_is_refused(tmp_path):
         shift.bench(ctx)
 
 
+def arguments(tmp_path, corner, all_bias=False):
+    return SimpleNamespace(corner=corner, netlist=str(netlist(tmp_path, "")), out=str(tmp_path / "run"), jobs=1,
+                           max_step=10.0, all_bias=all_bias)
+
+
+@pytest.mark.parametrize("corner, names", [("tt", ["zero"]), ("ss", ["zero", "reverse"]),
+                                           ("ff", ["zero", "forward"])])
+def test_bias_points_of_each_corner(tmp_path, corner, names):
+    ctx = shift.context(arguments(tmp_path, corner))
+    assert [name for name, _, _ in ctx.bias] == names
+
+
+def test_all_bias_points(tmp_path):
+    ctx = shift.context(arguments(tmp_path, "tt", all_bias=True))
+    assert [name for name, _, _ in ctx.bias] == ["zero", "reverse", "forward"]
+
+
+def test_corner_without_bias_points_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shift, "CORNER_BIAS", {"tt": ("zero",)})
+    with pytest.raises(shift.BenchError, match="no bias points for corner ff"):
+        shift.context(arguments(tmp_path, "ff"))
+
+
+def test_bias_points_must_start_at_zero(tmp_path):
+    ctx = shift.Context("ss", VDD, netlist(tmp_path, clock_devices()), runner=None, bias=(shift.BIAS[1],))
+    with pytest.raises(shift.BenchError, match="start with zero bias"):
+        shift.bench(ctx)
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     assert shift.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "run")]) == 1
     assert "does not exist" in capsys.readouterr().err
