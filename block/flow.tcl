@@ -38,7 +38,6 @@ proc dbu {microns} {
   return [expr {int(round([ord::microns_to_dbu $microns]))}]
 }
 
-
 # floorplan
 # Four rows, the first flipped so that the block's top and bottom edges are NWell. The margin of 1.44 um on
 # the left and right holds the nBuLay that the cells draw past their sides (1.06 um), and keeps the core's
@@ -60,7 +59,7 @@ if {[llength [$block getRows]] != $rows} {
   error "floorplan made [llength [$block getRows]] rows, not $rows"
 }
 
-# Metal2 tracks on the site centres, as the cells put them; the other layers as the tech LEF has them
+# Metal2 and Metal4 tracks on the site centres, as the cells put them; the rest on the tech LEF's pitch
 make_tracks Metal1 -x_offset 0 -x_pitch 0.42 -y_offset 0 -y_pitch 0.42
 make_tracks Metal2 -x_offset [expr {$margin_x + $m2_offset}] -x_pitch 0.48 -y_offset 0 -y_pitch 0.48
 make_tracks Metal3 -x_offset 0 -x_pitch 0.42 -y_offset 0 -y_pitch 0.42
@@ -102,8 +101,6 @@ odb::dbBox_create $via $metal2 [expr {-$strap_width / 2}] [expr {-$cut / 2 - [db
 set core [$block getCoreArea]
 set core_left [$core xMin]
 set core_right [$core xMax]
-set core_bottom [$core yMin]
-set core_top [$core yMax]
 set die_bottom [[$block getDieArea] yMin]
 set site [dbu $site_width]
 set pitch [dbu 0.42]
