@@ -21,7 +21,7 @@ DECKS := $(wildcard decks/*.lydrc decks/*.drc) skbias/check.py
 
 DECK_PICTURES := $(BUILD)/doc/decks_tie.png $(BUILD)/doc/decks_ring.png $(BUILD)/doc/decks_leak.png
 
-all: views decks $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES)
+all: views decks $(BUILD)/doc/skb_inv_1.png $(BUILD)/doc/block_shiftreg8.png $(DECK_PICTURES)
 
 views: $(GDS) $(SPICE) $(LEF) $(VERILOG) $(ARRAY)
 
@@ -102,16 +102,20 @@ $(DECK_PICTURES) &: $(DECKS) doc/decks_picture.py doc/picture.py $(wildcard test
 tap-positions: views
 	openroad -no_init -exit doc/tap_positions.tcl | grep '^row'
 
+$(BUILD)/doc/block_shiftreg8.png: $(BUILD)/block/shiftreg8.gds doc/block_picture.py doc/picture.py
+	mkdir -p $(BUILD)/doc
+	$(PYTHON) doc/block_picture.py $< $@
+
 $(BUILD)/doc/skb_inv_1.png: $(BUILD)/gds/skb_inv_1.gds doc/picture.py
 	mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $< $@
 
 # copy rebuilt views over the committed ones after a deliberate change
-commit-views: views $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES)
+commit-views: views $(BUILD)/doc/skb_inv_1.png $(BUILD)/doc/block_shiftreg8.png $(DECK_PICTURES)
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
-	cp $(BUILD)/doc/skb_inv_1.png $(DECK_PICTURES) doc/
+	cp $(BUILD)/doc/skb_inv_1.png $(BUILD)/doc/block_shiftreg8.png $(DECK_PICTURES) doc/
 
 # tests and sign-off
 test: pytest decks signoff

@@ -10,9 +10,9 @@ review. A fault that more than one reviewer found is listed once, as rows 1
 to 12. Rows 13 to 16 come from a second reading of the plan and of the
 specification, in which nothing was simulated. Rows 17 to 21 come from one
 reviewer's reading of the plan change that followed, with schematic
-simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Rows 22,
-24 and 25 come from the review of the tap distance, the bias straps, the
-block's extraction and the budget, whose row 23 goes with the routed block.
+simulations of the kit's inv_1, nand2_1 and dfrbpq_1 sizes at ss. Rows 22
+to 25 come from the review of the tap distance, the bias straps, the
+block's extraction and the budget.
 Where the part that a row
 touches is not built yet, the row stands in the pending list, and its rule
 is stated here for the part that will carry it. Sections named in the table
@@ -121,7 +121,9 @@ are those of the skbias architecture unless another document is given.
        routed from its pin as an ordinary net (section Routed block).
      - The routed block in CI and the routed-block check of the sign-off
        run.
-     - Not built yet.
+     - ``block/flow.tcl`` places and routes shiftreg8 in every CI run with
+       no repair step and no clock tree, and the sign-off run's routed check
+       passes on it (``doc/block.md``).
    * - 7
      - pdngen removes VPW and VNW straps as floating (PDN-0200, PDN-0213),
        because it drops no vias onto cell pins. The VPW of each band is then
@@ -134,10 +136,13 @@ are those of the skbias architecture unless another document is given.
        (sections Rules and Routed block).
      - A case with the straps removed, which must fail, and the planted
        fault of the same name.
-     - The block is not built yet. The tie rule already asks for a
-       top-level pin where the library file sets ``bias_pins``, and the
-       case ``band_without_top_pin`` of ``tests/cases/tie.py`` must give
-       one finding for the band whose top-level VPW labels are removed.
+     - The tie rule asks for a top-level pin where the library file sets
+       ``bias_pins``, and the case ``band_without_top_pin`` of
+       ``tests/cases/tie.py`` gives one finding for the band whose
+       top-level VPW labels are removed. On the routed block, tie finds
+       nothing, and the fault ``block_straps_removed``, which leaves the
+       VPW and VNW straps out of the flow, is caught by tie with three
+       findings, one for each well.
    * - 8
      - The decks are expected to find things on sg13g2_stdcell, so CI
        accepts a non-zero exit there, and a time-out or a wrong LEF path
@@ -360,8 +365,27 @@ are those of the skbias architecture unless another document is given.
        next row with skb_inv_1 against the endcap, each with its first tap
        22.56 um away. The sign-off run's drc check runs the kit's deck on
        it, and ``make decks-array`` reports its tie distances.
-     - The sign-off drc check passes on the array with LU.a and LU.b, and
-       its worst tie distance is 11.58 um. The block is not built yet.
+     - The sign-off drc check passes on the array and the routed block
+       with LU.a and LU.b. The worst tie distance is 11.58 um on the array
+       and 11.26 um on the block.
+   * - 23
+     - The block was to be extracted like the abutment array, with
+       capacitance only. Every CLK gate then hangs on one node, the
+       simulated skew is 0 ps whatever the routing, and "skew below the
+       race margin" cannot fail. Each flip-flop would also see the source's
+       ideal 30 ps edge, although the net carries about 185 fF.
+     - serious
+     - The block is also a cell of the sign-off configuration with
+       ``parasitics = "rc"``. The shift bench drives CLK through the kit's
+       sg13g2_buf_8, refuses a netlist whose CLK net holds no resistor, and
+       checks its skew against a first-moment (Elmore) estimate of the
+       extracted clock net.
+     - ``benches/shift.py`` in the sign-off run, with its refusal tested in
+       ``tests/test_shift.py`` and the estimate in ``skbias/rcnet.py`` and
+       ``tests/test_rcnet.py``.
+     - Skew 6.41, 6.12 and 6.88 ps at tt, ss and ff against Elmore 6.25,
+       6.18 and 6.39 ps, under race margins of 51.2, 39.2 and 35.1 ps, with
+       no shift error at any corner or bias point (``doc/block.md``).
    * - 24
      - The characterisation line of the budget counted one flip-flop. The
        library has three, two dual-edge and one single-edge, which come to
@@ -382,8 +406,8 @@ are those of the skbias architecture unless another document is given.
      - The flip-flop benches now run 926 transients in CI, where they ran
        some 1,400 at a 1 ps step, and the transients of one circuit share an
        ngspice process. ``.ci/run`` held to two cores is recorded in the
-       budget note. Characterisation, the bias study and the routed block
-       are not built yet.
+       budget note, with the routed block and its shift bench.
+       Characterisation and the bias study are not built yet.
    * - 25
      - A pool per bench cannot hold the cores when the sign-off run starts
        each bench once per corner, side by side. Thirteen bench runs, each

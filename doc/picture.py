@@ -51,17 +51,22 @@ def render(gds, png):
             node.width = 2 * LINE
         layers.next()
 
+    save(view, gds, png)
+
+
+def save(view, gds, png, width=WIDTH, margin=MARGIN, line=LINE, oversampling=OVERSAMPLING):
+    """The whole top cell with a margin, at a given width in pixels."""
     cell = view.cellview(0).cell
     box = cell.dbbox()
     if box.empty():
         sys.exit(f"error: {gds} holds no shapes")
-    margin = MARGIN * max(box.width(), box.height())
-    box = box.enlarged(margin, margin)
-    height = round(WIDTH * box.height() / box.width())
+    border = margin * max(box.width(), box.height())
+    box = box.enlarged(border, border)
+    height = round(width * box.height() / box.width())
 
     # oversampled at screen resolution, so the stipples blend into tints
-    view.save_image_with_options(str(png), WIDTH, height, LINE, OVERSAMPLING, 1, box, False)
-    print(f"{png}: {cell.name}, {WIDTH} x {height} px")
+    view.save_image_with_options(str(png), width, height, line, oversampling, 1, box, False)
+    print(f"{png}: {cell.name}, {width} x {height} px")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,15 @@ The 8-core run used 14.4 min of CPU time (user and system) and the 2-core run 11
 
 The tied endcap and the tap distance of 23 um (commit 17fccca) added one step, the tie distances of the abutment array (`python -m skbias.ties` in `make decks-array`), which takes about 14 s on one core. A 2-core run of `.ci/run` on a clean clone of that commit with an empty HOME took 7 min 33 s and 11.6 min of CPU time: venvs 27 s, build 8 s, tests, decks and sign-off 419 s, of which pytest took 116 s (327 passed, 1 xfailed) and the spec check 234 s.
 
+The routed block (commits 4fd5739 to c3a0ce0) added the OpenROAD flow and stream-out, the decks and tie distances on the block, the block's extraction, DRC, LVS and routed check in the sign-off run, one more fault, and the shift bench. A 2-core run of `.ci/run` on a clean clone of c3a0ce0 with an empty HOME took 10 min 32 s and 16.7 min of CPU time: venvs 38 s, build 11 s, tests, decks and sign-off 583 s, of which pytest took 129 s (410 passed, 1 xfailed) and the spec check 352 s. The spec check took 118 s more than at 17fccca, where it held the flip-flop benches only. The block's own steps, each timed alone on two cores, are in `doc/block.md`: 6.6 s for the flow and stream-out, 11.5 s for the decks and tie distances, 3.4 s for the extraction and 130 s for the shift bench.
+
+| Step | Plan, 2 cores | Measured, 2 cores |
+| --- | --- | --- |
+| routed block, its DRC, LVS and decks | 6 min | flow 6.6 s, decks 11.5 s; the sign-off checks run beside the cells' |
+| shift bench | 3 min | 130 s alone, 118 s more spec check in the sign-off run |
+
+A first version of the shift bench ran both ends of the bias range at every corner, nine transients of about 45 s of CPU. In a 2-core run of commit 4586eeb that took the spec check from 234 s to 470 s, over the bench's line, and the whole run to 13 min 1 s. The bench now runs reverse bias at ss and forward bias at ff only, and `--all-bias` runs the other four points outside CI. The shift bench also runs its netlist with KLU, which was 4.5 times faster than the default solver on this netlist.
+
 | Bench | Corners | Transients per corner | Transients |
 | --- | --- | --- | --- |
 | decpff_paths | tt, ss | 147 at tt, 141 at ss: a 25 ps set-up grid of 21 points and the early point for each edge and data value, then four halving steps | 288 |

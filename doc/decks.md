@@ -18,7 +18,7 @@ The decks are KLayout DRC scripts in Ruby. They share `decks/isolation.drc`, whi
     python -m skbias.check $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
         --library decks/libraries/sg13g2_stdcell.toml
 
-`make decks-array` and `make decks-kit` run exactly these two, and `make test` runs both. The array must come out clean. On the kit's library a finding is accepted and a rule that could not run is not. `make decks-kit` also rewrites `doc/decks_kit.md` from its run.
+`make decks-array` and `make decks-kit` run exactly these two, `make decks-block` runs the first on the routed block (`build/block/shiftreg8.gds`), and `make test` runs all three. The array and the block must come out clean, and on the block tie also asks that VPW and VNW reach the block's own pins. On the kit's library a finding is accepted and a rule that could not run is not. `make decks-kit` also rewrites `doc/decks_kit.md` from its run.
 
 | Option | Meaning |
 | --- | --- |

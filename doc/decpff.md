@@ -84,7 +84,7 @@ Gate contacts sit on signal tracks 4 to 8 between the rows, as far as each colum
 
 D, CLK and Q are Metal1 pins on track 4 with a Via1 landing on Metal2 tracks 13, 2 and 41. Metal2 crosses those tracks above the landings and never below them, so a router leaves each pin towards VSS or through a stacked Via2 (review of the layout, row L2).
 
-The cell is 101.61 um2 (sign-off figure skb_decpff_1.area_um2), 2.07 times sg13g2_dfrbpq_1 (48.99 um2), against an aim of 1.5 times. It is also too wide for a block. OpenROAD's tapcell with the template's distance of 10 um leaves at most 38 sites between taps in inner rows, so no instance of the 42-site cell can be placed (review row L1). With these devices the NMOS row sets the width: 30 gates need 61 columns, and every break between strips adds two. The tightest arrangement we worked out on paper, without drawing it, shares rail columns between the window generator's inverters and the NAND, between Mnd2 and Mn9, and joins the two S_N strips, which gives 71 columns or 39 sites. One gate fewer reaches 38 sites, and the D delay's two-high stack is the candidate once the format can draw one long-channel gate. The Metal2 of the cell also closes 41 of its 42 Metal2 tracks to routing through it (review row L9).
+The cell is 101.61 um2 (sign-off figure skb_decpff_1.area_um2), 2.07 times sg13g2_dfrbpq_1 (48.99 um2), against an aim of 1.5 times. It was first too wide for a block, when the template's tap distance of 10 um left at most 38 sites between taps in inner rows (review row L1). The tap distance is now 23 um, which leaves 44 free sites between taps in the first and last rows, and the routed block places all eight instances (`doc/block.md`). With these devices the NMOS row sets the width: 30 gates need 61 columns, and every break between strips adds two. The tightest arrangement we worked out on paper, without drawing it, shares rail columns between the window generator's inverters and the NAND, between Mnd2 and Mn9, and joins the two S_N strips, which gives 71 columns or 39 sites. One gate fewer reaches 38 sites, and the D delay's two-high stack is the candidate once the format can draw one long-channel gate. The Metal2 of the cell also closes 41 of its 42 Metal2 tracks to routing through it (review row L9).
 
 ## Critical paths
 
@@ -191,7 +191,7 @@ Liberty for this cell must load D on both edges. `clocked_on_also` is not used, 
 
 ## Open points
 
-- **Width.** The cell is 42 sites and must come down to 38 to sit between the taps of a block (layout section, review row L1).
+- **Width.** The cell is 42 sites. It fits between the taps at the tap distance of 23 um, which was chosen for it, and a narrower cell would allow a shorter distance (layout section, review row L1).
 - **Function at ss with reverse bias.** Two errors remain on the extracted netlist, as described under the results.
 - **D pulse with Q = 1** (review F2, `todo:case:decpff_d_pulse_q_high`). With Q = 1, a D pulse to 0 that returns at the stated set-up left S_N part way down when Mn9 was 0.15 um, because S_N can fall back only through Mn1 and Mn9. Mn9 is now 1.0 um wide, and no bench tries this arc yet. A D pulse of about 250 ps across the edge can leave Q near mid-rail for hundreds of ps before the keeper resolves it, so the cell is not meant for synchronisers.
 - **Keeper.** All four keeper devices are 0.30 um, which lowers the trip point that the schematic had chosen (review row L6). The extracted runs above pass with it except the two function errors, where the keeper's Mn8 slows the rise of Q.
