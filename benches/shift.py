@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
 sys.path.insert(0, str(ROOT / "benches"))
 
 import flop  # noqa: E402
@@ -124,6 +123,8 @@ def clock_gate_area(netlist):
         if not match or not (match.group(1) == "CLK" or match.group(1).startswith("CLK__")):
             continue
         values = dict(re.findall(r"\b(w|l|m)=(\S+)", match.group(2)))
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"no w or l on the clock device: {line}")
         size = rcnet.number(values["w"]) * rcnet.number(values["l"]) * rcnet.number(values.get("m", "1")) * 1e12
         area[match.group(1)] = area.get(match.group(1), 0.0) + size
     return area

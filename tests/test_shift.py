@@ -91,6 +91,12 @@ def test_clock_gate_area_by_node(tmp_path):
     assert area["CLK__label0xt0"] == pytest.approx((0.3 + 0.45 + 1.0) * 0.13)
 
 
+def test_clock_device_without_size_fails(tmp_path):
+    path = netlist(tmp_path, clock_devices() + "\nX98 xstage1_nd CLK__label0xt1 VSS VPW sg13_lv_nmos w=1u")
+    with pytest.raises(shift.BenchError, match="no w or l"):
+        shift.clock_gate_area(path)
+
+
 def test_capacitance_only_netlist_is_refused(tmp_path):
     body = clock_devices() + "\nC1 CLK__label0xt0 VSS 1f\nC2 CLK VSS 2f"
     path = netlist(tmp_path, body)
