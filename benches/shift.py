@@ -226,6 +226,15 @@ def arrivals(wave, probes, vdd, edge):
     return times
 
 
+def largest_spread(wave, probes, vdd, edges):
+    """The largest spread of the clock arrivals over edges 1 to edges."""
+    spread = 0.0
+    for edge in range(1, edges + 1):
+        times = arrivals(wave, probes, vdd, edge)
+        spread = max(spread, max(times) - min(times))
+    return spread
+
+
 def charge(wave, start, stop):
     """Charge in coulombs that leaves the clock driver into the block's pin between two times."""
     times, currents = wave["time"], wave["i(vpin)"]
@@ -280,9 +289,7 @@ def bench(ctx):
     skew = 0.0
     for bias, wave in zip(ctx.bias, waves):
         counts[bias[0]] = errors(wave, data, ctx.vdd, bias[0])
-        for edge in range(1, len(data) + 1):
-            times = arrivals(wave, probes, ctx.vdd, edge)
-            skew = max(skew, max(times) - min(times))
+        skew = max(skew, largest_spread(wave, probes, ctx.vdd, len(data)))
 
     # the zero-bias run at a late rising edge: arrivals and the clock net's charge
     zero = waves[0]

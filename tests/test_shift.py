@@ -214,6 +214,19 @@ def test_arrivals_and_their_spread_in_both_orders():
     assert max(reverse) - min(reverse) == pytest.approx(max(times) - min(times))
 
 
+@pytest.mark.parametrize("first, second", [(3e-12, 8e-12), (8e-12, 3e-12)])
+def test_largest_spread_over_edges_in_both_orders(first, second):
+    def clock(late):
+        def level(time):
+            edge = 1 if time < 1.5 * HALF else 2
+            delay = late * (first if edge == 1 else second)
+            rising = ramp(edge * HALF + delay, 0.0, VDD)(time)
+            return rising if edge == 1 else VDD - rising
+        return level
+    waves = wave({"v(xblock.a)": clock(0), "v(xblock.b)": clock(1)}, 2.6 * HALF)
+    assert shift.largest_spread(waves, ["a", "b"], VDD, 2) == pytest.approx(8e-12, abs=0.05e-12)
+
+
 def test_arrival_missing_fails():
     waves = wave({"v(xblock.a)": lambda time: VDD}, 4 * HALF)
     with pytest.raises(shift.BenchError, match="does not cross half supply near edge 2"):
