@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import flop  # noqa: E402
-from skbias import ngspice, rcnet  # noqa: E402
+from skbias import ngspice, rcnet, spice  # noqa: E402
 
 KIT_SPICE = ngspice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NETLIST = ROOT / "build/extracted/shiftreg8.spice"
@@ -77,29 +77,30 @@ def context(args):
 
 def ports(netlist):
     """The block's ports in the order of its .subckt line, continuation lines included."""
-    lines = netlist.read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
+    for card in spice.cards(netlist.read_text()):
+        fields = card.split()
         if fields[:2] == [".subckt", BLOCK]:
-            names = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                names += more[1:].split()
-            return names
+            return fields[2:]
     raise BenchError(f"{netlist} holds no .subckt {BLOCK}")
+
+
+def clock_devices(netlist):
+    """(drain, gate, source, kind, sizes) of every MOS whose gate is on the CLK net."""
+    device = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_([np])mos\b(.*)$")
+    for card in spice.cards(netlist.read_text()):
+        match = device.match(card)
+        if not match:
+            continue
+        drain, gate, source, kind, rest = match.groups()
+        if gate == "CLK" or gate.startswith("CLK__"):
+            yield drain, gate, source, kind, dict(re.findall(r"\b(w|l|m)=(\S+)", rest)), card
 
 
 def clock_inputs(netlist):
     """Each stage's clock input node: the gate on CLK of the NMOS that drives the stage's ck1."""
     found = {}
-    device = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b")
-    for line in netlist.read_text().splitlines():
-        match = device.match(line)
-        if not match:
-            continue
-        drain, gate, source = match.groups()
-        if gate != "CLK" and not gate.startswith("CLK__"):
+    for drain, gate, source, kind, _, _ in clock_devices(netlist):
+        if kind != "n":
             continue
         for node in (drain, source):
             stage = re.match(r"xstage(\d+)_ck1(__|$)", node)
@@ -117,16 +118,11 @@ def clock_inputs(netlist):
 def clock_gate_area(netlist):
     """W times L in um2 of every gate on the clock net, by node."""
     area = {}
-    device = re.compile(r"^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_lv_[np]mos\b(.*)$")
-    for line in netlist.read_text().splitlines():
-        match = device.match(line)
-        if not match or not (match.group(1) == "CLK" or match.group(1).startswith("CLK__")):
-            continue
-        values = dict(re.findall(r"\b(w|l|m)=(\S+)", match.group(2)))
-        if "w" not in values or "l" not in values:
-            raise BenchError(f"no w or l on the clock device: {line}")
-        size = rcnet.number(values["w"]) * rcnet.number(values["l"]) * rcnet.number(values.get("m", "1")) * 1e12
-        area[match.group(1)] = area.get(match.group(1), 0.0) + size
+    for _, gate, _, _, sizes, card in clock_devices(netlist):
+        if "w" not in sizes or "l" not in sizes:
+            raise BenchError(f"no w or l on the clock device: {card}")
+        size = rcnet.number(sizes["w"]) * rcnet.number(sizes["l"]) * rcnet.number(sizes.get("m", "1")) * 1e12
+        area[gate] = area.get(gate, 0.0) + size
     return area
 
 
@@ -246,9 +242,8 @@ def charge(wave, start, stop):
     return total
 
 
-def elmore(netlist, probes, clock_farads):
+def elmore(netlist, network, probes, clock_farads):
     """First moments of the extracted clock net, with the gate capacitance spread over the gates by area."""
-    network = rcnet.read_net(netlist, "CLK")
     wiring = sum(network.caps.values())
     gates = clock_farads - wiring
     if gates <= 0:
@@ -274,7 +269,7 @@ def bench(ctx):
     block_ports = ports(ctx.netlist)
     # C-only extraction puts every clock gate on one node, and the skew would be zero by construction
     try:
-        rcnet.read_net(ctx.netlist, "CLK")
+        network = rcnet.read_net(ctx.netlist, "CLK")
     except rcnet.NetError as error:
         raise BenchError(f"refused: {error}") from None
     probes = clock_inputs(ctx.netlist)
@@ -297,7 +292,7 @@ def bench(ctx):
     times = arrivals(zero, probes, ctx.vdd, edge)
     pin = crossing(zero, "v(CLK)", ctx.vdd / 2, (edge - 0.3) * HALF, (edge + 0.5) * HALF)
     clock_farads = charge(zero, (edge - 0.3) * HALF, (edge + 0.7) * HALF) / ctx.vdd
-    moments, wiring, gates = elmore(ctx.netlist, probes, clock_farads)
+    moments, wiring, gates = elmore(ctx.netlist, network, probes, clock_farads)
     print(f"* {len(data)} edges at bias {', '.join(name for name, _, _ in ctx.bias)}; pattern cases 8 of 8 "
           "at every stage")
     for stage, (node, time) in enumerate(zip(probes, times)):

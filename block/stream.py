@@ -26,12 +26,12 @@ def stream(def_file, lef_files, cell_gds, out):
     layout.read(def_file, options)
 
     # every placed macro must come from a cell layout, never from LEF or an empty box; the DEF's vias
-    # come in as cells of their own
+    # come in as cells of their own, which always hold shapes
     top = layout.top_cell()
     missing = []
     for index in top.each_child_cell():
         child = layout.cell(index)
-        if child.name.startswith("VIA_"):
+        if child.name.startswith("VIA_") and not child.is_empty():
             continue
         if child.is_empty() or cells.cell(child.name) is None:
             missing.append(child.name)

@@ -62,6 +62,15 @@ def test_stream_refuses_a_cell_without_layout(inputs, tmp_path):
         stream.stream(str(def_file), lefs, [str(BUILD / "gds/skb_inv_1.gds")], str(tmp_path / "tiny.gds"))
 
 
+def test_stream_refuses_a_missing_cell_named_like_a_via(inputs, tmp_path):
+    def_file, lefs = inputs
+    def_file.write_text(DEF.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;").replace(
+        "END COMPONENTS", "    - odd VIA_odd + PLACED ( 3360 0 ) N ;\nEND COMPONENTS"))
+    gds = [str(BUILD / "gds/skb_inv_1.gds"), str(BUILD / "gds/skb_nand2_1.gds")]
+    with pytest.raises(SystemExit, match="no layout for VIA_odd"):
+        stream.stream(str(def_file), lefs, gds, str(tmp_path / "tiny.gds"))
+
+
 def test_stream_needs_cell_gds(tmp_path):
     with pytest.raises(SystemExit, match="no cell GDS"):
         stream.main([str(tmp_path / "tiny.def"), "--lef", str(TECH_LEF), "--gds", str(tmp_path),
