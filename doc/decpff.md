@@ -99,6 +99,8 @@ Each path delay is the least D-to-Q of its data edge over the set-up time, taken
 
 The benches sweep five bias points: zero, both wells reverse biased by 0.4 V (VPW at -0.4 V, VNW at VDD + 0.4 V), both forward biased by 0.05 V, and the two mixed corners of that range. The forward end stays below the limit that the plan's characterisation section gives for the nand2 at ss (below 0.10 V), where the junction current into the wells reaches the off-current. We did not read the process specification's device limits for the reverse end, because no PDF reader is installed here. The bias study will settle the range, and the benches take it from `BIAS` in `benches/flop.py`.
 
+The range must hold at all times, during power-up and power-down as well. VNW may never be more than 0.05 V below VDD, and VPW never more than 0.05 V above VSS. Note that a body-bias generator supplied from VDD would leave both nets at 0 V while VDD rises, which forward biases every PMOS source junction in the NWell by the whole supply and draws a large current and risks latch-up. The bias nets must therefore be driven, or held at VDD and VSS, before VDD rises and until it has fallen. The benches hold the wells inside the range from the first instant, so they do not exercise this.
+
 ## Benches
 
 `benches/flop.py` holds every bench and prints its figures as "name = number". The sign-off run calls it through a `[[bench]]` per figure group, on the netlist that the run hands it. The load is four skb_inv_1 inputs, and the clock and data are 30 ps ramps. The transients go through the project's ngspice runner (`skbias/ngspice.py`), which the characteriser will share. It writes the corner header and a `.spiceinit` with the kit's OSDI models and one thread, and runs each ngspice process in the run folder of a slot. A slot is one of a set of lock files, one for each core the process may use, and every runner of the checkout draws from the same set (in `build/ngspice/slots`, or in the folder that `SKBIAS_NGSPICE_SLOTS` names). The twelve bench runs that the sign-off run starts side by side, one for each bench and corner, therefore never hold more ngspice processes than there are cores.
