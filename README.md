@@ -1,6 +1,6 @@
 # skbias
 
-skbias is a small body-biased standard-cell library for IHP SG13G2, and the KLayout decks that check such a library. Every NMOS sits in an isolated p-well over nBuLay, so the NMOS bodies form one bias net (VPW) and the PMOS bodies another (VNW), which a body-bias generator can move away from the rails. The bias range given in `doc/decpff.md` holds at all times, power-up and power-down included. VNW must never be more than 0.05 V below VDD, nor VPW more than 0.05 V above VSS, so the generator must drive both nets, or they must be held at VDD and VSS, before VDD rises and until it has fallen. The cells share one site, `skbias_site`, 0.48 um wide and 5.04 um tall, with the bias lines on Metal1 two tracks in from each rail.
+skbias is a small body-biased standard-cell library for IHP SG13G2, and the KLayout decks that check such a library. Every NMOS sits in an isolated p-well over nBuLay, so the NMOS bodies form one bias net (VPW) and the PMOS bodies another (VNW), which a body-bias generator can move away from the rails. The bias range given in `doc/decpff.md` must hold at all times, power-up and power-down included. VNW must never be more than 0.05 V below VDD, nor VPW more than 0.05 V above VSS, so the generator must drive both nets, or they must be held at VDD and VSS, before VDD rises and until it has fallen. The cells share one site, `skbias_site`, 0.48 um wide and 5.04 um tall, with the bias lines on Metal1 two tracks in from each rail.
 
 Each cell is built from two sources in `cells/NAME/`: an Hdl21 schematic (`schematic.py`) and a text stick diagram (`NAME.stick`). The stick compiler in `skbias/stick/` turns the stick diagram into a layout, taking every coordinate from the kit's rule values and from `template/skbias.toml`. The LEF, SPICE and Verilog views under `lef/`, `spice/` and `verilog/` are generated and committed.
 

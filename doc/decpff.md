@@ -99,7 +99,7 @@ Each path delay is the least D-to-Q of its data edge over the set-up time, taken
 
 The benches sweep five bias points: zero, both wells reverse biased by 0.4 V (VPW at -0.4 V, VNW at VDD + 0.4 V), both forward biased by 0.05 V, and the two mixed corners of that range. The forward end stays below the limit that the plan's characterisation section gives for the nand2 at ss (below 0.10 V), where the junction current into the wells reaches the off-current. We did not read the process specification's device limits for the reverse end, because no PDF reader is installed here. The bias study will settle the range, and the benches take it from `BIAS` in `benches/flop.py`.
 
-The range must hold at all times, during power-up and power-down as well. VNW may never be more than 0.05 V below VDD, and VPW never more than 0.05 V above VSS. Note that a body-bias generator supplied from VDD would leave both nets at 0 V while VDD rises, which forward biases every PMOS source junction in the NWell by the whole supply and draws a large current and risks latch-up. The bias nets must therefore be driven, or held at VDD and VSS, before VDD rises and until it has fallen. The benches hold the wells inside the range from the first instant, so they do not exercise this.
+The range must hold during power-up and power-down as well, so VNW may never be more than 0.05 V below VDD, and VPW never more than 0.05 V above VSS. Note that a body-bias generator supplied from VDD would leave both nets at 0 V while VDD rises. Every PMOS source junction in the NWell is then forward biased by the whole supply, which draws a large current and risks latch-up. The bias nets must therefore be driven, or held at VDD and VSS, before VDD rises and until it has fallen. The benches hold the wells inside the range from the first instant, so they do not exercise this.
 
 ## Benches
 
